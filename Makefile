@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell printf 'namespace eval shelf {}\nsource cells/library.tcl\nputs [dict keys $$shelf::library]\n' | tclsh)
 GENERATORS := $(wildcard cells/*.tcl)
 
-.PHONY: all layouts netlists test unit signoff characterise clean
+.PHONY: all layouts netlists test unit signoff characterise study clean
 .DELETE_ON_ERROR:
 
 # signoff extract runs share its work folders, so they go one at a time
@@ -46,3 +46,6 @@ characterise: all
 
 clean:
 	rm -rf build
+
+study:
+	tclsh benches/study/report.tcl

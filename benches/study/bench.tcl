@@ -1,0 +1,208 @@
+# runs the mixer benches on a study core as signoff runs them on a cell: the
+# deck's device under test is renamed, the models, temperature and supply go
+# in front of it, and the bench's post reads run.log in the run folder
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # name, model section, supply in V, temperature in C
+    variable corners {
+        tt      mos_tt 1.2  27
+        ss_cold mos_ss 1.08 -40
+        ss_hot  mos_ss 1.08 125
+        ff_cold mos_ff 1.32 -40
+        ff_hot  mos_ff 1.32 125
+        sf      mos_sf 1.2  27
+        fs      mos_fs 1.2  27
+    }
+
+    # study cores and the files that define them
+    variable cores {
+        study_core {cells/switch_quad.spice benches/study/study_core.spice}
+        ideal_core {benches/study/study_core.spice benches/study/ideal_core.spice}
+        cubic_core {benches/study/study_core.spice benches/study/ideal_core.spice}
+    }
+}
+
+set ::env(PDK) ihp-sg13g2
+if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
+
+proc bench::corner {name} {
+    variable corners
+    foreach {corner section vdd temp} $corners {
+        if {$corner eq $name} {return [dict create section $section vdd $vdd temp $temp]}
+    }
+    error "unknown corner $name"
+}
+
+# deck parameters are set where the deck defines them, so a name the deck
+# does not have is an error rather than a silent extra line
+proc bench::set_parameters {text parameters} {
+    dict for {name value} $parameters {
+        set pattern "(?n)^(\\.param\\M.*\\m)$name=\\S+"
+        if {![regsub $pattern $text "\\1$name=$value" text]} {
+            error "the deck has no parameter $name"
+        }
+    }
+    return $text
+}
+
+proc bench::deck {template core corner {core_parameters {}} {deck_parameters {}}} {
+    variable root
+    variable cores
+    if {![dict exists $cores $core]} {error "unknown core $core"}
+    set settings [bench::corner $corner]
+
+    set handle [open [file join $root $template]]
+    set text [read $handle]
+    close $handle
+
+    set pattern {(?n)^(xdut\s.*\s)iq_mixer_core\s*$}
+    set instance "\\1$core"
+    dict for {name value} $core_parameters {append instance " $name=$value"}
+    if {![regsub $pattern $text $instance text]} {
+        error "$template: no xdut line that names iq_mixer_core"
+    }
+    set text [bench::set_parameters $text $deck_parameters]
+    set text [string map [list {$ROOT} $root] $text]
+
+    # the title stays the first line
+    set newline [string first \n $text]
+    set header [list \
+        ".lib cornerMOSlv.lib [dict get $settings section]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd=[dict get $settings vdd]"]
+    foreach file [dict get $cores $core] {
+        lappend header ".include [file join $root $file]"
+    }
+    return "[string range $text 0 $newline][join $header \n]\n[string range $text $newline+1 end]"
+}
+
+# one folder a run, one thread a run
+proc bench::prepare {folder deck} {
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {error "no ngspice .spiceinit in the kit at $::env(PDK_ROOT)"}
+
+    file delete -force $folder
+    file mkdir $folder
+    file copy $spiceinit [file join $folder .spiceinit]
+    set handle [open [file join $folder bench.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+}
+
+proc bench::simulate {folder deck} {
+    bench::simulate_all [list $folder $deck]
+    return [file join $folder run.log]
+}
+
+# runs {folder deck ...} with as many ngspice processes at once as there are
+# cores, and fails after all have ended if any of them failed
+proc bench::simulate_all {runs {workers {}}} {
+    if {$workers eq ""} {set workers [exec nproc]}
+    set waiting $runs
+    set running 0
+    set failed {}
+    set ::bench::ended {}
+    while {[llength $waiting] || $running} {
+        while {$running < $workers && [llength $waiting]} {
+            set waiting [lassign $waiting folder deck]
+            bench::prepare $folder $deck
+            set channel [open "|sh -c {cd \"\$0\" && exec ngspice -b bench.sp > run.log 2>&1} [list $folder]" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list bench::finished $channel $folder]
+            incr running
+        }
+        vwait ::bench::ended
+        foreach {folder status} $::bench::ended {
+            incr running -1
+            if {$status ne ""} {lappend failed "$folder: $status"}
+        }
+        set ::bench::ended {}
+    }
+    if {[llength $failed]} {error "ngspice failed in [join $failed {, }]"}
+}
+
+proc bench::finished {channel folder} {
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message]} {set status $message}
+    lappend ::bench::ended $folder $status
+}
+
+# the post runs from the project's root with SIGNOFF_DIR set, as signoff runs it
+proc bench::post {script folder} {
+    variable root
+    set here [pwd]
+    cd $root
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set output [exec tclsh [file join $root $script] 2>@1]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        if {[llength $saved]} {set ::env(SIGNOFF_DIR) [lindex $saved 1]}
+        cd $here
+    }
+    return $output
+}
+
+# figures printed as "name = number", in order, each name with its values
+proc bench::figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc bench::run {folder template post core corner {core_parameters {}} {deck_parameters {}}} {
+    bench::simulate $folder [bench::deck $template $core $corner $core_parameters $deck_parameters]
+    return [bench::figures [bench::post $post $folder]]
+}
+
+# the fixed level of the two-tone bench, in dBm a tone
+proc bench::study_level {} {
+    variable root
+    set handle [open [file join $root benches iip3.sp]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param prf_dbm=(\S+)$} $text -> level]} {error "iip3.sp sets no prf_dbm"}
+    return $level
+}
+
+# a 2.4 GHz tone at a tenth of the rf amplitude, in series with each rf source
+proc bench::leaky {deck} {
+    set leaky [string map {
+        "vrfp rfp_src 0 dc 0 sin(0 {vrf/2} {frf})"
+        "vrfp rfp_mid 0 dc 0 sin(0 {vrf/2} {frf})\nvleakp rfp_src rfp_mid dc 0 sin(0 {vrf/20} {flo})"
+        "vrfn rfn_src 0 dc 0 sin(0 {-vrf/2} {frf})"
+        "vrfn rfn_mid 0 dc 0 sin(0 {-vrf/2} {frf})\nvleakn rfn_src rfn_mid dc 0 sin(0 {-vrf/20} {flo})"
+    } $deck]
+    if {[regexp -all {vleak} $leaky] != 2} {error "the rf sources of the gain deck have changed"}
+    return $leaky
+}
+
+# the runs of the bench tests and of the study report, name and deck
+proc bench::study_runs {} {
+    set quarter [format %.10gn [expr {1e9 * (25e-9 + 1 / (4 * 2.4e9))}]]
+    set low [expr {[bench::study_level] - 5}]
+    dict create \
+        gain_tt [bench::deck benches/gain.sp study_core tt] \
+        gain_ss_cold [bench::deck benches/gain.sp study_core ss_cold] \
+        gain_leak [bench::leaky [bench::deck benches/gain.sp study_core tt]] \
+        gain_leak_quarter [bench::leaky [bench::deck benches/gain.sp study_core tt {} [list window $quarter]]] \
+        gain_start_vb [bench::deck benches/gain.sp study_core tt {} {k_ic 0}] \
+        gain_ideal [bench::deck benches/gain.sp ideal_core tt] \
+        iip3_cubic [bench::deck benches/iip3.sp cubic_core tt] \
+        iip3_linear [bench::deck benches/iip3.sp ideal_core tt] \
+        iip3_tt [bench::deck benches/iip3.sp study_core tt] \
+        iip3_tt_fine [bench::deck benches/iip3.sp study_core tt {} {steps 800}] \
+        iip3_tt_low [bench::deck benches/iip3.sp study_core tt {} [list prf_dbm $low]] \
+        iip3_ss_cold [bench::deck benches/iip3.sp study_core ss_cold] \
+        iip3_ss_cold_low [bench::deck benches/iip3.sp study_core ss_cold {} [list prf_dbm $low]]
+}

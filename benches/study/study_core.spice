@@ -1,0 +1,36 @@
+* schematic study core of the mixer: four switch quads, dc-block and coupling caps,
+* gate bias to vb and if bias to vcm
+* the passives and vb are ideal, because this core only proves the benches and the sizing
+
+* gate coupling, gate bias and if bias, shared by every study core
+.subckt study_drive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS
++ cc=2p rb=2k vb=0.9 rif=20k
+cc0 LO_P0 g_p0 {cc}
+cc1 LO_P1 g_p1 {cc}
+cc2 LO_P2 g_p2 {cc}
+cc3 LO_P3 g_p3 {cc}
+rb0 g_p0 vb {rb}
+rb1 g_p1 vb {rb}
+rb2 g_p2 vb {rb}
+rb3 g_p3 vb {rb}
+vvb vb VSS {vb}
+rifip IFIP VCM {rif}
+rifin IFIN VCM {rif}
+rifqp IFQP VCM {rif}
+rifqn IFQN VCM {rif}
+.ends
+
+.subckt study_core RFP RFN IFIP IFIN IFQP IFQN LO_P0 LO_P1 LO_P2 LO_P3 VCM VDD VSS
++ w=10u l=0.13u nf=8 cc=2p rb=2k cdc=5p rif=20k vb=0.9
+cdcp RFP rf_p {cdc}
+cdcn RFN rf_n {cdc}
+
+* p0 and p2 carry I, p1 and p3 carry Q, and p2 and p3 cross over
+xq0 IFIP rf_p IFIN rf_n g_p0 VSS switch_quad w={w} l={l} nf={nf}
+xq1 IFQP rf_p IFQN rf_n g_p1 VSS switch_quad w={w} l={l} nf={nf}
+xq2 IFIN rf_p IFIP rf_n g_p2 VSS switch_quad w={w} l={l} nf={nf}
+xq3 IFQN rf_p IFQP rf_n g_p3 VSS switch_quad w={w} l={l} nf={nf}
+
+xdrive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS study_drive
++ cc={cc} rb={rb} vb={vb} rif={rif}
+.ends

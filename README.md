@@ -23,7 +23,7 @@ On a fresh machine:
     make          # every layout, netlist and view, built from source into build/
     make test     # own tests, then signoff run signoff/shelf.toml, then signoff/pending
 
-`make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/.
+`make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
 
 `make test` fails when a test fails that is not listed in `tests/misses`, or when signoff ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -59,7 +59,26 @@ Two matched nmos switches A and B, each split into two units placed ABBA in one 
 
 The generator refuses a finger (w / nf) under 0.3 um or off the 10 nm grid, a length under 0.13 um or off the 10 nm grid, a finger count or dummy count that is not a whole number of at least one, a track under 0.3 um, and any missing or non-numeric value. The error names the parameter. The subcircuit in `cells/switch_quad.spice` takes the same parameters as defaults.
 
-The extracted on-resistance of A is higher than that of B by 0.4 ohm in switch_quad and 0.7 ohm in switch_quad_w20, which is 1.1 to 2.1% of the 20 um switch over the corners and fails the 1% limit of the characterisation (docs/quad-characterisation.md, from `make characterise`). Extraction puts each port at the middle of its track, and the A units lie at the ends of the row, farther along the Metal2 tracks from that point. The strip resistances themselves cancel: the shallower drain track of A and its deeper source track differ from those of B by the same 0.38 ohm a strip in opposite directions (read from the resistors of build/extracted/switch_quad.spice). The mismatch therefore depends on where the block taps the tracks, and stays open until the mixer core taps them.
+The extracted on-resistance of A is higher than that of B by 0.4 ohm in switch_quad and 0.7 ohm in switch_quad_w20, which is 1.1 to 2.1% of the 20 um switch over the corners and fails the 1% limit of the characterisation (docs/quad-characterisation.md, from `make characterise`). Extraction puts each port at the middle of its track, and the A units lie at the ends of the row, farther along the Metal2 tracks from that point. The strip resistances themselves cancel: the shallower drain track of A and its deeper source track differ from those of B by the same 0.38 ohm a strip in opposite directions (read from the resistors of build/extracted/switch_quad.spice). The mismatch therefore depends on where the block taps the tracks, and stays open, as release:miss:quad_ron_mismatch in signoff/pending, until the mixer core taps them.
+
+## Mixer benches
+
+The gain and two-tone benches are plain ngspice decks that instantiate the mixer core as `iq_mixer_core`, take the supply from `{vdd}` and print their figures through a tclsh post script, as `signoff` runs them. Until the core is laid out they run on schematic study cores, and `make study` writes their figures and cross-checks to docs/bench-study.md.
+
+| Bench | Deck | Post | Figure |
+|---|---|---|---|
+| gain | benches/gain.sp | benches/post/gain.tcl | `cg_db`, I then Q: IF at 40 MHz over the RF pins at 2.44 GHz, one 25 ns window |
+| two-tone | benches/iip3.sp | benches/post/iip3.tcl | `iip3_dbm`, I then Q: the worse of the two IM3 products at -20 dBm a tone, one 50 ns window |
+
+Both decks include benches/mixer_drive.inc, which holds the LO pulses, the IF load, the start state of the coupled gates and their settling guard. A run whose gates are not settled before the window opens prints `failed` in place of its figures.
+
+| Study core | File | Switches |
+|---|---|---|
+| study_core | benches/study/study_core.spice | four switch_quad instances, 20 um switches |
+| ideal_core | benches/study/ideal_core.spice | linear conductances stepped by the gate, 40 ohm |
+| cubic_core | benches/study/ideal_core.spice | the ideal switches behind a cubic with a +10 dBm intercept |
+
+benches/study/ideal_exact.tcl integrates the ideal-switch circuit directly and gives the gain that the gain bench must read on ideal_core.
 
 ## Repository
 
@@ -68,5 +87,5 @@ The extracted on-resistance of A is higher than that of B by 0.4 ohm in switch_q
 | cells | generators (.tcl), their subcircuits (.spice) and the cell table |
 | signoff | shelf.toml, the locked shelf.limits.toml and the pending list |
 | tests | the test runner, cases written here, fixtures from elsewhere, fault patches |
-| benches | testbench decks and their post-processing |
+| benches | testbench decks, their post-processing and the study cores |
 | docs | review table, CI run table and characterisation tables |

@@ -6,18 +6,18 @@ Each finding of the design review of the plan, and each case of the later review
 |---|---|---|---|---|
 | R1 | 25% pulse lost in the buffer chain | lo bench rows lo_duty and lo_duty_edges at ss_cold, pulse width and swing at ss_cold and ff_cold in the sizing report | 2, 5 | open, no LO path or sizing script yet |
 | R2 | IIP3 at ss_cold, not gain, sets the switch | IIP3 table of the sizing report, iip3 on the extracted core | 2, 4 | open, no sizing script yet |
-| R3 | IIP3 figure depends on tolerance and level | reltol 1e-5 in the iip3 deck, IM3 slope 3 +- 0.3 over 5 dB, numerical floor with linear switches 30 dB down | 2 | open, no two-tone bench yet |
-| R4 | coupled gates do not start at their bias | settling guard in every bench (gate mean within 5 mV of VB, peak moved under 5 mV in the last period), a test that runs a wrong .ic and expects the guard to trip | 2 | open, no bench yet |
+| R3 | IIP3 figure depends on tolerance and level | reltol 1e-5 in `benches/iip3.sp` at a fixed step, tests bench-slope-tt and bench-slope-ss_cold (IM3 slope 3 +- 0.3 between -25 and -20 dBm), bench-floor (linear switches at least 30 dB under), bench-step (halved step within 0.05 dB) and bench-cubic (known intercept within 0.5 dB) in `tests/mixer_bench.test` | 2 | in force on the schematic study core |
+| R4 | coupled gates do not start at their bias | settling guard in `benches/mixer_drive.inc` and `benches/post/mixer.tcl`, tests bench-guard-trips (gates started at VB) and bench-guard-settled in `tests/mixer_bench.test`, and the post-guard tests of `tests/bench_post.test` at 4.9 and 5.1 mV | 2 | in force on the schematic study core |
 | R5 | gate limit on the wrong voltage | row switch_gate_voltage on VGS and VGD of every switch, LO start at ff_cold in the long form | 5, 9 | open, no LO bench yet |
 | R6 | CI over 60 minutes on 2 cores | run table in docs/ci-budget.md, priced from report.json by every issue that adds runs | 1 | in force, table started with the switch quad cells |
 | R7 | p1db and nf short forms too long | single-transient short forms priced in the run table, sweeps in `make characterise` | 11 | open, no stretch bench yet |
-| R8 | gain bench measures RF at the wrong frequency | ideal-switch cross-check through the same post-processing, which must give -0.91 dB | 4 | open, no gain bench yet |
+| R8 | gain bench measures RF at the wrong frequency | test bench-ideal-exact, the ideal-switch core through the gain bench against a direct integration of the same circuit within 0.05 dB; test bench-ideal-closed-form against -0.91 dB is a listed miss, see below | 2 | in force on the schematic study core, closed form open |
 | R9 | IF short planted as metal cannot be caught | if_short_gain planted as a few-ohm rsil bridge between the IF routes | 8 | open, no block layout yet |
 | R10 | quarter-width final buffer may not move duty | the fault tried on the schematic items first, kept as a listed miss if the duty stays inside 20 to 30% | 5, 8 | open, no LO path yet |
 | R11 | LO current cross-check used a power and half the charge | f VDD times the switched capacitance of every stage plus 0.75 k^2 VDD / Rb, within 25% of lo.idd_ma | 5 | open, no LO bench yet |
 | R12 | steps of work far larger than three hours | eleven steps of one generator, assembly or study each, faults two or three an issue | all | in force |
 | S1 | gate voltage sized and measured with no RF signal | lo bench with a +2.68 dBm RF tone, steady and from LO start, at ff_cold and ff_hot, and the sizing rule on the same figure | 2, 5 | open, no LO bench yet, rule written into the pending row of switch_gate_voltage |
-| S2 | gain bench reads the RF amplitude from one RF period | gain bench reading the RF difference as harmonic 61 of 40 MHz over the 25 ns window, with a test that adds a known 2.4 GHz tone | 4 | open, no gain bench yet, rule written into the pending row of conversion_gain |
+| S2 | gain bench reads the RF amplitude from one RF period | test bench-gain-leak, a 2.4 GHz tone at a tenth of the RF amplitude added at the pins, at two window ends a quarter LO period apart, within 0.05 dB | 2 | in force on the schematic study core |
 
 ## S1. Gate voltage with an RF tone
 
@@ -31,6 +31,10 @@ The plan sized the gate drive with the switch channel held at 0.6 V, and its lo 
 | ff_hot, RF tone | two LO periods at 40 ns | 1.781 V |
 
 Every run with the tone is over the 1.65 V limit of switch_gate_voltage. The RF and LO tones beat at 40 MHz, so a window of two LO periods reads a different figure wherever it lands (1.661 V at ff_cold with the window at 120 ns). The rule for the lo bench and for the sizing study is that lo.vgs_max_v is the worse of steady LO and LO start, with the tone at the compression target applied, at ff_cold and ff_hot, and over at least one whole 25 ns beat.
+
+## R8. The ideal-switch gain in the gain bench
+
+The plan expected ideal switches to read the 25% closed form 20 log10(2 sqrt 2 / pi) = -0.91 dB through the gain bench. That form holds for an RF voltage that the switches cannot load, with hold capacitors that average their whole window. The gain bench measures at the RF pins behind 50 ohm per side, and each pin carries the staircase of the four IF capacitors in turn, so ideal switches read between +0.18 dB at 10 ohm and -2.54 dB at 1000 ohm, and -0.15 dB at the 40 ohm of the study switch. A memoryless cubic that drives the same switches stiffly reads -0.93 dB on its fundamental. The figures are in `docs/bench-study.md`, from `tclsh benches/study/report.tcl`. The gain bench is therefore checked against a direct integration of the ideal-switch circuit (`benches/study/ideal_exact.tcl`), which agrees within 0.001 dB, and the closed-form case stays in `tests/misses` and `signoff/pending` as release:miss:ideal_switch_closed_form.
 
 ## S2. RF amplitude from one RF period
 
