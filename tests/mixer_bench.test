@@ -39,6 +39,18 @@ test bench-unknown-core {a core that no netlist defines is refused} -body {
     bench::deck benches/gain.sp nokit_core tt
 } -returnCodes error -result {unknown core nokit_core}
 
+test bench-pool-failure {a run whose ngspice fails is named once every run has ended} -body {
+    set good [file join $bench_scratch pool_good]
+    set bad [file join $bench_scratch pool_bad]
+    set runs [list $good "pool good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho pool end\n.endc\n.end\n" \
+        $bad "pool bad\nx1 a 0 nokit_cell\n.end\n"]
+    catch {bench::simulate_all $runs 2} message
+    set handle [open [file join $good run.log]]
+    set log [read $handle]
+    close $handle
+    list [string match "ngspice failed in $bad:*" $message] [string match "*pool end*" $log]
+} -result {1 1}
+
 # review case S2
 test bench-gain-leak {a 2.4 GHz tone at the rf pins leaves the gain within 0.05 dB at two end times a quarter lo period apart} -body {
     set clean [dict get [bench_figures gain_tt benches/post/gain.tcl] cg_db]

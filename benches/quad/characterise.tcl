@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] corners.tcl]
+
 namespace eval quad {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable template [file join $root benches quad quad.sp]
@@ -8,34 +10,12 @@ namespace eval quad {
     variable cells {switch_quad switch_quad_w20 switch_quad_min}
     variable views {schematic extracted}
 
-    # name, model section, supply in V, temperature in C
-    variable corners {
-        tt      mos_tt 1.2  27
-        ss_cold mos_ss 1.08 -40
-        ss_hot  mos_ss 1.08 125
-        ff_cold mos_ff 1.32 -40
-        ff_hot  mos_ff 1.32 125
-        sf      mos_sf 1.2  27
-        fs      mos_fs 1.2  27
-    }
+    variable corners $::corners::table
 
     variable figures {ron_a ron_b cdd_a cds_a cdd_b cds_b}
 
     # largest A/B on-resistance mismatch of an extracted quad, in percent
     variable mismatch_limit 1.0
-}
-
-# the kit's .spiceinit loads the OSDI models through $PDK, so a PDK left set
-# for another kit in the shell would load no transistor model at all
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
-
-proc quad::corner {name} {
-    variable corners
-    foreach {corner section vdd temp} $corners {
-        if {$corner eq $name} {return [dict create section $section vdd $vdd temp $temp]}
-    }
-    error "unknown corner $name"
 }
 
 proc quad::netlist {cell view} {
@@ -54,7 +34,7 @@ proc quad::netlist {cell view} {
 # the gate voltage is separate from the supply so that a test can turn the switch off
 proc quad::deck {cell corner view {gate {}}} {
     variable template
-    set settings [quad::corner $corner]
+    set settings [corners::settings $corner]
     if {$gate eq ""} {set gate [expr {0.6 + [dict get $settings vdd]}]}
 
     set handle [open $template]

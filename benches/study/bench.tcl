@@ -1,20 +1,7 @@
-# runs the mixer benches on a study core as signoff runs them on a cell: the
-# deck's device under test is renamed, the models, temperature and supply go
-# in front of it, and the bench's post reads run.log in the run folder
+source [file join [file dirname [file dirname [file normalize [info script]]]] corners.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
-    # name, model section, supply in V, temperature in C
-    variable corners {
-        tt      mos_tt 1.2  27
-        ss_cold mos_ss 1.08 -40
-        ss_hot  mos_ss 1.08 125
-        ff_cold mos_ff 1.32 -40
-        ff_hot  mos_ff 1.32 125
-        sf      mos_sf 1.2  27
-        fs      mos_fs 1.2  27
-    }
 
     # study cores and the files that define them
     variable cores {
@@ -22,17 +9,6 @@ namespace eval bench {
         ideal_core {benches/study/study_core.spice benches/study/ideal_core.spice}
         cubic_core {benches/study/study_core.spice benches/study/ideal_core.spice}
     }
-}
-
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
-
-proc bench::corner {name} {
-    variable corners
-    foreach {corner section vdd temp} $corners {
-        if {$corner eq $name} {return [dict create section $section vdd $vdd temp $temp]}
-    }
-    error "unknown corner $name"
 }
 
 # deck parameters are set where the deck defines them, so a name the deck
@@ -47,11 +23,13 @@ proc bench::set_parameters {text parameters} {
     return $text
 }
 
+# a deck as signoff runs it on a cell: the device under test renamed to the
+# study core, and the models, temperature and supply in front
 proc bench::deck {template core corner {core_parameters {}} {deck_parameters {}}} {
     variable root
     variable cores
     if {![dict exists $cores $core]} {error "unknown core $core"}
-    set settings [bench::corner $corner]
+    set settings [corners::settings $corner]
 
     set handle [open [file join $root $template]]
     set text [read $handle]
@@ -89,11 +67,6 @@ proc bench::prepare {folder deck} {
     set handle [open [file join $folder bench.sp] w]
     puts -nonewline $handle $deck
     close $handle
-}
-
-proc bench::simulate {folder deck} {
-    bench::simulate_all [list $folder $deck]
-    return [file join $folder run.log]
 }
 
 # runs {folder deck ...} with as many ngspice processes at once as there are
@@ -160,10 +133,6 @@ proc bench::figures {output} {
     return $figures
 }
 
-proc bench::run {folder template post core corner {core_parameters {}} {deck_parameters {}}} {
-    bench::simulate $folder [bench::deck $template $core $corner $core_parameters $deck_parameters]
-    return [bench::figures [bench::post $post $folder]]
-}
 
 # the fixed level of the two-tone bench, in dBm a tone
 proc bench::study_level {} {

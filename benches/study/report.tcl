@@ -178,7 +178,7 @@ Each gate starts at its settled off level, VB - 0.25 k VDD, and each IF pin at V
 | gain | one tone at 2.44 GHz, -30 dBm | 24 LO periods | 25 ns | IF difference at 40 MHz (harmonic 1 of `fourier 40e6`) over the RF pin difference at 2.44 GHz (harmonic 61) |
 | iip3 | two tones at 2.44 and 2.46 GHz, @LEVEL@ dBm each, reltol 1e-5 | 96 LO periods | 50 ns | Pin + (Pfund - PIM3) / 2 for IM3 at 20 MHz against the tone at 40 MHz, and at 80 MHz against 60 MHz, the worse of the two |
 
-The two-tone bench settles four times longer because the IF common mode and the DC-block charge recover through the 20 kohm bias resistors, and their drift moved the intercept at tt by @DRIFT@ dB after 24 periods.
+The two-tone bench settles four times longer. With 24 periods its intercept at tt moved by @DRIFT@ dB while the gates already passed the guard, so the guard does not see every slow state. The slowest left are the IF common mode and the DC-block charge, which recover through the 20 kohm IF bias (20 ns with 1 pF).
 
 ## Figures
 
