@@ -8,21 +8,39 @@ The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, M
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
-| drc | switch_quad, switch_quad_w20, switch_quad_min | n/a | n/a | n/a | none | 9.2 |
-| lvs | the same three | n/a | n/a | n/a | none | 1.4 |
-| pex | the same three | n/a | n/a | n/a | none | 2.9 |
+| drc | switch_quad, switch_quad_w20, switch_quad_min | n/a | n/a | n/a | none | 11.5 |
+| lvs | the same three | n/a | n/a | n/a | none | 1.7 |
+| pex | the same three | n/a | n/a | n/a | none | 2.3 |
 | spec | no bench yet | 7 listed | none | none | n/a | 0.0 |
+
+## Own test runs
+
+The own tests run the mixer benches on the schematic study cores (tests/mixer_bench.test), as many ngspice processes at once as there are cores, each on one thread. The seconds below are those of each run alone on one core of this machine, taken with the pool limited to one worker.
+
+| Run | Bench | Core | Corner | Seconds |
+|---|---|---|---|---|
+| gain_tt, gain_ss_cold | gain | study_core | tt, ss_cold | 10.9, 10.4 |
+| gain_leak, gain_leak_quarter | gain with a 2.4 GHz tone | study_core | tt | 10.0, 9.6 |
+| gain_start_vb | gain, gates started at VB | study_core | tt | 9.4 |
+| gain_ideal | gain | ideal_core | tt | 2.3 |
+| iip3_tt, iip3_ss_cold | two-tone, -20 dBm | study_core | tt, ss_cold | 25.5, 25.8 |
+| iip3_tt_low, iip3_ss_cold_low | two-tone, -25 dBm | study_core | tt, ss_cold | 23.5, 23.9 |
+| iip3_tt_fine | two-tone, half step | study_core | tt | 46.1 |
+| iip3_cubic, iip3_linear | two-tone | cubic_core, ideal_core | tt | 5.7, 5.1 |
+| direct integration of ideal_core | benches/study/ideal_exact.tcl | | tt | 9.2 |
+
+That is 218 core-seconds of simulation. A two-tone run on the study core takes 25 s against the budget of one core-minute for each bench and corner on the extracted block, and the extracted core will be slower, so the budget is to be priced again on its netlist. `make study` runs the same set and two more two-tone runs, and is not part of CI.
 
 ## Whole CI run
 
 | Step | Command | Wall time on 2 cores (s) | CPU time (s) |
 |---|---|---|---|
-| layouts | `make layouts` | 0.6 | 0.8 |
-| extracted netlists | `make netlists` | 3.6 | 3.2 |
-| own tests (65 cases, 5 ngspice runs) | `tclsh tests/run.tcl` | 4.0 | 3.4 |
-| signoff | `signoff run signoff/shelf.toml` | 9.7 | 12.7 |
-| whole | `.ci/run` on a fresh clone with an empty HOME | 16.9 | 18.2 |
+| layouts | `make layouts` | 1.0 | 0.9 |
+| extracted netlists | `make netlists` | 4.2 | 4.2 |
+| own tests (125 cases, 20 ngspice runs) | `tclsh tests/run.tcl` | 155.3 | 245.0 |
+| signoff | `signoff run signoff/shelf.toml` | 12.3 | 19.0 |
+| whole | `.ci/run` on a fresh clone with an empty HOME | 169.2 | 257.0 |
 
-The figures come from one run of commit 8143063 on this machine, pinned to two cores with `taskset -c 0,1`. The step times were taken in a second run of the same clone, and the check times are those of its build/signoff/shelf/report.json. The whole run uses about 0.6% of the 50-minute budget.
+The figures come from one run of commit 46ee7e4 on this machine, pinned to two cores with `taskset -c 0,1`. The step times were taken in a second run of the same clone, and the check times are those of its build/signoff/shelf/report.json. The whole run uses about 6% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
