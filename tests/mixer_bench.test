@@ -1,5 +1,4 @@
 source [file join $::root benches study bench.tcl]
-source [file join $::root benches post mixer.tcl]
 
 set bench_scratch [file join $::root build bench_test]
 set level [bench::study_level]
@@ -18,17 +17,6 @@ proc bench_parsed {name} {
 proc bench_figures {name post} {
     if {$::bench_error ne ""} {error $::bench_error}
     bench::figures [bench::post $post [file join $::bench_scratch $name]]
-}
-
-# im3 below its own tone, in dB, for each path and product
-proc im3_dbc {parsed} {
-    set result {}
-    foreach path {i q} {
-        set vector if_$path
-        dict set result $path low [expr {20 * log10([mixer::magnitude $parsed $vector 1 20e6] / [mixer::magnitude $parsed $vector 2 40e6])}]
-        dict set result $path high [expr {20 * log10([mixer::magnitude $parsed $vector 4 80e6] / [mixer::magnitude $parsed $vector 3 60e6])}]
-    }
-    return $result
 }
 
 test bench-deck-parameter {a deck parameter that the deck lacks is refused} -body {
@@ -66,6 +54,11 @@ test bench-gain-leak {a 2.4 GHz tone at the rf pins leaves the gain within 0.05 
     }
     join $errors \n
 } -result {}
+
+test bench-ss-cold {both benches give an I and a Q figure at ss_cold} -body {
+    list [llength [dict get [bench_figures gain_ss_cold benches/post/gain.tcl] cg_db]] \
+        [llength [dict get [bench_figures iip3_ss_cold benches/post/iip3.tcl] iip3_dbm]]
+} -result {2 2}
 
 # review finding R4
 test bench-guard-settled {the guard passes on a run started from the settled gate levels} -body {
@@ -112,15 +105,9 @@ test bench-cubic {a cubic with a +10 dBm intercept reads +10 dBm within 0.5 dB} 
 
 foreach corner {tt ss_cold} {
     test bench-slope-$corner "im3 grows 3 +- 0.3 dB per dB between $level - 5 and $level dBm at $corner" -body {
-        set high [bench_parsed iip3_$corner]
-        set low [bench_parsed iip3_${corner}_low]
         set errors {}
-        foreach path {i q} {
-            foreach harmonic {1 4} frequency {20e6 80e6} {
-                set ratio [expr {[mixer::magnitude $high if_$path $harmonic $frequency] / [mixer::magnitude $low if_$path $harmonic $frequency]}]
-                set slope [expr {20 * log10($ratio) / 5}]
-                if {abs($slope - 3) > 0.3} {lappend errors [format "%s %g Hz slope %.3f" $path $frequency $slope]}
-            }
+        dict for {product slope} [bench::im3_slopes [bench_parsed iip3_$corner] [bench_parsed iip3_${corner}_low]] {
+            if {abs($slope - 3) > 0.3} {lappend errors [format "%s slope %.3f" $product $slope]}
         }
         join $errors \n
     } -result {}
@@ -136,14 +123,11 @@ test bench-step {halving the time step moves the intercept at tt by less than 0.
 } -result {}
 
 test bench-floor {im3 of the linear switch core lies at least 30 dB under the transistor core's at tt} -body {
-    set real [im3_dbc [bench_parsed iip3_tt]]
-    set floor [im3_dbc [bench_parsed iip3_linear]]
+    set real [bench::im3_dbc [bench_parsed iip3_tt]]
     set errors {}
-    foreach path {i q} {
-        foreach product {low high} {
-            set margin [expr {[dict get $real $path $product] - [dict get $floor $path $product]}]
-            if {$margin < 30} {lappend errors [format "%s %s only %.1f dB" $path $product $margin]}
-        }
+    dict for {product floor} [bench::im3_dbc [bench_parsed iip3_linear]] {
+        set margin [expr {[dict get $real $product] - $floor}]
+        if {$margin < 30} {lappend errors [format "%s only %.1f dB" $product $margin]}
     }
     join $errors \n
 } -result {}

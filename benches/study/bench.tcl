@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] corners.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] post mixer.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -133,6 +134,31 @@ proc bench::figures {output} {
     return $figures
 }
 
+# im3 under its own tone in dB for each path and product, from the intercept
+proc bench::im3_dbc {parsed} {
+    set level [dict get $parsed level]
+    set result {}
+    foreach path {i q} {
+        foreach product {low high} intercept [mixer::intercepts $parsed $path] {
+            dict set result "$path $product" [expr {2 * ($level - $intercept)}]
+        }
+    }
+    return $result
+}
+
+# growth of each im3 product in dB per dB of input, between two two-tone runs
+proc bench::im3_slopes {high low} {
+    set step [expr {[dict get $high level] - [dict get $low level]}]
+    if {$step <= 0} {error "the runs are not at rising levels ($step dB apart)"}
+    set result {}
+    foreach path {i q} {
+        foreach product {low high} harmonic {1 4} frequency {20e6 80e6} {
+            set ratio [expr {[mixer::magnitude $high if_$path $harmonic $frequency] / [mixer::magnitude $low if_$path $harmonic $frequency]}]
+            dict set result "$path $product" [expr {20 * log10($ratio) / $step}]
+        }
+    }
+    return $result
+}
 
 # the fixed level of the two-tone bench, in dBm a tone
 proc bench::study_level {} {

@@ -2,7 +2,6 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
-source [file join $here .. post mixer.tcl]
 source [file join $here ideal_exact.tcl]
 
 namespace eval report {
@@ -21,19 +20,6 @@ proc report::figures {name post} {
     variable scratch
     dict get [bench::figures [bench::post benches/post/$post.tcl [file join $scratch $name]]] \
         [dict get {gain cg_db iip3 iip3_dbm} $post]
-}
-
-proc report::im3 {parsed path harmonic frequency} {
-    mixer::magnitude $parsed if_$path $harmonic $frequency
-}
-
-# im3 below its own tone in dB, low (20 MHz against 40 MHz) or high (80 against 60)
-proc report::im3_dbc {name path product} {
-    set parsed [report::parsed $name]
-    if {$product eq "low"} {
-        return [expr {20 * log10([report::im3 $parsed $path 1 20e6] / [report::im3 $parsed $path 2 40e6])}]
-    }
-    expr {20 * log10([report::im3 $parsed $path 4 80e6] / [report::im3 $parsed $path 3 60e6])}
 }
 
 proc report::gate_peak {parsed} {
@@ -62,7 +48,6 @@ proc report::write {} {
     lappend runs [file join $scratch iip3_tt_short] [bench::deck benches/iip3.sp study_core tt {} {settle 24}]
     bench::simulate_all $runs
     set level [bench::study_level]
-    set lines {}
 
     # figures of the study core
     set table {}
@@ -93,30 +78,21 @@ proc report::write {} {
 
     set slopes {}
     foreach corner {tt ss_cold} {
-        set high [report::parsed iip3_$corner]
-        set low [report::parsed iip3_${corner}_low]
-        foreach path {i q} {
-            foreach harmonic {1 4} frequency {20e6 80e6} {
-                lappend slopes [expr {20 * log10([report::im3 $high $path $harmonic $frequency] / [report::im3 $low $path $harmonic $frequency]) / 5}]
-            }
-        }
+        lappend slopes {*}[dict values [bench::im3_slopes [report::parsed iip3_$corner] [report::parsed iip3_${corner}_low]]]
     }
 
-    set margins {}
-    foreach path {i q} {
-        foreach product {low high} {
-            lappend margins [expr {[report::im3_dbc iip3_tt $path $product] - [report::im3_dbc iip3_linear $path $product]}]
-        }
-    }
-    set fixed [tcl::mathfunc::max {*}[lmap path {i q} product {low high} {report::im3_dbc iip3_linear $path $product}]]
-    set leaked [tcl::mathfunc::max {*}[lmap path {i q} product {low high} {report::im3_dbc iip3_linear_cut $path $product}]]
+    set real [bench::im3_dbc [report::parsed iip3_tt]]
+    set linear [bench::im3_dbc [report::parsed iip3_linear]]
+    set margins [lmap {product floor} $linear {expr {[dict get $real $product] - $floor}}]
+    set fixed [tcl::mathfunc::max {*}[dict values $linear]]
+    set leaked [tcl::mathfunc::max {*}[dict values [bench::im3_dbc [report::parsed iip3_linear_cut]]]]
     set drift [tcl::mathfunc::max {*}[lmap settled [report::figures iip3_tt iip3] short [report::figures iip3_tt_short iip3] {expr {abs($settled - $short)}}]]
 
     # the cubic drives the switches stiffly, so its fundamental shows the ideal 25% gain once the
     # cubic's own compression of each tone, 1 + (9/4) a3 vrf^2 with two equal tones, is taken out
     set vrf [expr {sqrt(0.8 * 10 ** ($level / 10.0))}]
     set a3 [expr {-4 / (3 * 0.8 * 10)}]
-    set stiff [expr {20 * log10([report::im3 [report::parsed iip3_cubic] i 2 40e6] / ($vrf * (1 + 2.25 * $a3 * $vrf ** 2)))}]
+    set stiff [expr {20 * log10([mixer::magnitude [report::parsed iip3_cubic] if_i 2 40e6] / ($vrf * (1 + 2.25 * $a3 * $vrf ** 2)))}]
 
     # ideal switches against their on-resistance
     set sweep {}
@@ -169,7 +145,7 @@ The gain bench (`benches/gain.sp`) and the two-tone bench (`benches/iip3.sp`) ar
 
 ## Method
 
-The LO inputs are ideal 25% pulses at 2.4 GHz with 25 ps edges. The RF source is 100 ohm differential and each IF pin has 1 pF to VSS. The transient runs with a fixed step of a four-hundredth of the LO period, which divides every pulse corner, and trtol is raised so that the error control never cuts a step. Steps cut by the error control fall where the signal puts them, which modulates the integration error. The linear core shows @FIXED@ dBc in its IM3 bins with the fixed step and @LEAKED@ dBc with the error control left on. The fixed step is checked by halving it.
+The LO inputs are ideal 25% pulses at 2.4 GHz with 25 ps edges. The RF source is 100 ohm differential and each IF pin has 1 pF to VSS. The transient runs with a fixed step of a four-hundredth of the LO period, which divides every pulse corner, and trtol is raised to 1e3 to keep the error control from shortening steps. Steps cut by the error control fall where the signal puts them, which modulates the integration error. The linear core shows @FIXED@ dBc in its IM3 bins with the fixed step and @LEAKED@ dBc with the error control left on. The fixed step is checked by halving it.
 
 Each gate starts at its settled off level, VB - 0.25 k VDD, and each IF pin at VCM. The guard reads the last two LO periods before the measurement window. A figure is printed as failed unless every gate's mean lies within 5 mV of VB and its peak moved less than 5 mV from one period to the next.
 
