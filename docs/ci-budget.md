@@ -37,10 +37,10 @@ That is 218 core-seconds of simulation. A two-tone run on the study core takes 2
 |---|---|---|---|
 | layouts | `make layouts` | 1.0 | 0.9 |
 | extracted netlists | `make netlists` | 4.2 | 4.2 |
-| own tests (125 cases, 20 ngspice runs) | `tclsh tests/run.tcl` | 155.3 | 245.0 |
+| own tests (126 cases, 20 ngspice runs) | `tclsh tests/run.tcl` | 155.3 | 245.0 |
 | signoff | `signoff run signoff/shelf.toml` | 12.3 | 19.0 |
-| whole | `.ci/run` on a fresh clone with an empty HOME | 169.2 | 257.0 |
+| whole | `.ci/run` on a fresh clone with an empty HOME | 158.6 | 239.7 |
 
-The figures come from one run of commit 46ee7e4 on this machine, pinned to two cores with `taskset -c 0,1`. The step times were taken in a second run of the same clone, and the check times are those of its build/signoff/shelf/report.json. The whole run uses about 6% of the 50-minute budget.
+The whole run is that of commit 094fb3c on this machine, pinned to two cores with `taskset -c 0,1`. The step times and the check times (from build/signoff/shelf/report.json) come from a second run of a clone of commit 46ee7e4, whose tests ran one case fewer. The whole run uses about 5% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
