@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell printf 'namespace eval shelf {}\nsource cells/library.tcl\nputs [dict keys $$shelf::library]\n' | tclsh)
 GENERATORS := $(wildcard cells/*.tcl)
 
-.PHONY: all layouts netlists test unit signoff characterise study clean
+.PHONY: all layouts netlists test unit signoff characterise study sizing clean
 .DELETE_ON_ERROR:
 
 # signoff extract runs share its work folders, so they go one at a time
@@ -49,3 +49,8 @@ clean:
 
 study:
 	tclsh benches/study/report.tcl
+
+# the sweep takes about half an hour on 8 cores, so it stays out of ci, which
+# checks the sizes against the committed record instead
+sizing:
+	tclsh sizing/size_iq_mixer.tcl

@@ -9,6 +9,12 @@ namespace eval corners {
         sf      mos_sf 1.2  27
         fs      mos_fs 1.2  27
     }
+
+    # resistor section of each corner, as the locked corner list gives res
+    variable resistors {
+        tt res_typ ss_cold res_wcs ss_hot res_wcs ff_cold res_bcs ff_hot res_bcs
+        sf res_typ fs res_typ
+    }
 }
 
 # the kit's .spiceinit loads the OSDI models through $PDK, so a PDK left set
@@ -18,8 +24,11 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 
 proc corners::settings {name} {
     variable table
+    variable resistors
     foreach {corner section vdd temp} $table {
-        if {$corner eq $name} {return [dict create section $section vdd $vdd temp $temp]}
+        if {$corner eq $name} {
+            return [dict create section $section vdd $vdd temp $temp res [dict get $resistors $corner]]
+        }
     }
     error "unknown corner $name"
 }

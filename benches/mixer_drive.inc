@@ -17,7 +17,10 @@ cifqp IFQP 0 1p
 cifqn IFQN 0 1p
 
 * each gate starts at its settled off level and each if pin at vcm, because the
-* gate bias would otherwise take several time constants to forget the start
+* gate bias would otherwise take several time constants to forget the start;
+* vb is held too, because the operating point with the gates held away from vb
+* would otherwise draw a made-on-chip vb down through the bias resistors
+.ic v(xdut.vb)={vb_ic}
 .ic v(xdut.g_p0)={vb_ic-0.25*k_ic*vdd} v(xdut.g_p1)={vb_ic-0.25*k_ic*vdd}
 .ic v(xdut.g_p2)={vb_ic-0.25*k_ic*vdd} v(xdut.g_p3)={vb_ic-0.25*k_ic*vdd}
 .ic v(IFIP)={vcm} v(IFIN)={vcm} v(IFQP)={vcm} v(IFQN)={vcm}

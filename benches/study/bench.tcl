@@ -49,6 +49,7 @@ proc bench::deck {template core corner {core_parameters {}} {deck_parameters {}}
     set newline [string first \n $text]
     set header [list \
         ".lib cornerMOSlv.lib [dict get $settings section]" \
+        ".lib cornerRES.lib [dict get $settings res]" \
         ".temp [dict get $settings temp]" \
         ".param vdd=[dict get $settings vdd]"]
     foreach file [dict get $cores $core] {

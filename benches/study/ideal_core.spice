@@ -30,7 +30,8 @@ cg1 g_p1 VSS {cg}
 cg2 g_p2 VSS {cg}
 cg3 g_p3 VSS {cg}
 xdrive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS study_drive
-+ cc={cc} rb={rb} vb={vb} rif={rif}
++ cc={cc} rb={rb} rif={rif}
+vvb vb VSS {vb}
 .ends
 
 * a memoryless cubic in front of the ideal switches, with a known intercept
@@ -50,5 +51,6 @@ cg1 g_p1 VSS {cg}
 cg2 g_p2 VSS {cg}
 cg3 g_p3 VSS {cg}
 xdrive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS study_drive
-+ cc={cc} rb={rb} vb={vb} rif={rif}
++ cc={cc} rb={rb} rif={rif}
+vvb vb VSS {vb}
 .ends

@@ -1,10 +1,10 @@
 * schematic study core of the mixer: four switch quads, dc-block and coupling caps,
 * gate bias to vb and if bias to vcm
-* the passives and vb are ideal, because this core only proves the benches and the sizing
+* the passives are ideal, because this core only proves the benches and the sizing
 
 * gate coupling, gate bias and if bias, shared by every study core
 .subckt study_drive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS
-+ cc=2p rb=2k vb=0.9 rif=20k
++ cc=2p rb=2k rif=20k
 cc0 LO_P0 g_p0 {cc}
 cc1 LO_P1 g_p1 {cc}
 cc2 LO_P2 g_p2 {cc}
@@ -13,7 +13,6 @@ rb0 g_p0 vb {rb}
 rb1 g_p1 vb {rb}
 rb2 g_p2 vb {rb}
 rb3 g_p3 vb {rb}
-vvb vb VSS {vb}
 rifip IFIP VCM {rif}
 rifin IFIN VCM {rif}
 rifqp IFQP VCM {rif}
@@ -22,6 +21,7 @@ rifqn IFQN VCM {rif}
 
 .subckt study_core RFP RFN IFIP IFIN IFQP IFQN LO_P0 LO_P1 LO_P2 LO_P3 VCM VDD VSS
 + w=10u l=0.13u nf=8 cc=2p rb=2k cdc=5p rif=20k vb=0.9
++ vbform=0 rw=1u rl=100u wd=2u ngd=1 tap=0.5 cvb=1p
 cdcp RFP rf_p {cdc}
 cdcn RFN rf_n {cdc}
 
@@ -32,5 +32,34 @@ xq2 IFIN rf_p IFIP rf_n g_p2 VSS switch_quad w={w} l={l} nf={nf}
 xq3 IFQN rf_p IFQP rf_n g_p3 VSS switch_quad w={w} l={l} nf={nf}
 
 xdrive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS study_drive
-+ cc={cc} rb={rb} vb={vb} rif={rif}
++ cc={cc} rb={rb} rif={rif}
+
+* vb: an ideal source (vbform 0), or made on chip from vdd
+.if (vbform == 0)
+vvb vb VSS {vb}
+.else
+xvb vb VCM VDD VSS vb_network form={vbform} rw={rw} rl={rl} wd={wd} ngd={ngd} tap={tap}
+cvb vb VSS {cvb}
+.endif
+.ends
+
+* the forms of vb made on chip
+*  1: vcm plus the vgs of a diode-connected switch device, fed from vdd through rppd
+*  2: the same replica, with vb tapped at a fraction tap of its vgs by an rppd divider
+*  3: an rppd divider of vdd, vb at the fraction tap
+* rl is the length of the feed resistor (forms 1 and 2) or of the whole divider (form 3)
+.subckt vb_network vb VCM VDD VSS form=1 rw=1u rl=100u wd=2u ngd=1 tap=0.5
+.if (form == 1)
+xfeed VDD vb VSS rppd w={rw} l={rl}
+xdiode vb vb VCM VSS sg13_lv_nmos w={wd} l=0.13u ng={ngd}
+.elseif (form == 2)
+xfeed VDD top VSS rppd w={rw} l={rl}
+xdiode top top VCM VSS sg13_lv_nmos w={wd} l=0.13u ng={ngd}
+* the tap divider is long, so that it draws little beside the diode
+xupper top vb VSS rppd w={rw} l={4*rl*(1-tap)}
+xlower vb VCM VSS rppd w={rw} l={4*rl*tap}
+.else
+xupper VDD vb VSS rppd w={rw} l={rl*(1-tap)}
+xlower vb VSS VSS rppd w={rw} l={rl*tap}
+.endif
 .ends

@@ -1,0 +1,81 @@
+namespace eval choose {
+    # figure, sense, limit, margin the chosen point must keep, unit
+    variable limits {
+        gain_db      min -4   1.0  dB
+        iip3_dbm     min 3    3.0  dBm
+        vgs_max_v    max 1.65 0.05 V
+        off_margin_v min 0    0.1  V
+        lo_est_ma    max 3    0.5  mA
+    }
+}
+
+proc choose::names {} {
+    variable limits
+    set names {}
+    foreach {name sense limit margin unit} $limits {lappend names $name}
+    return $names
+}
+
+proc choose::limit {name} {
+    variable limits
+    foreach {figure sense limit margin unit} $limits {
+        if {$figure eq $name} {return [dict create sense $sense limit $limit margin $margin unit $unit]}
+    }
+    error "no limit for $name"
+}
+
+proc choose::number {name value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$name is '$value', not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# margin of a figure over its limit in units of the margin it must keep,
+# so 1 is just enough and below 0 fails the limit
+proc choose::score {name value} {
+    set value [choose::number $name $value]
+    set row [choose::limit $name]
+    set limit [dict get $row limit]
+    set margin [dict get $row margin]
+    if {[dict get $row sense] eq "min"} {return [expr {($value - $limit) / $margin}]}
+    return [expr {($limit - $value) / $margin}]
+}
+
+proc choose::scores {figures} {
+    set result {}
+    foreach name [choose::names] {
+        if {![dict exists $figures $name]} {error "no $name"}
+        dict set result $name [choose::score $name [dict get $figures $name]]
+    }
+    return $result
+}
+
+# the figure with the least score, the first in the limit table on a tie
+proc choose::least {scores} {
+    set least {}
+    dict for {name score} $scores {
+        if {$least eq "" || $score < [lindex $least 1]} {set least [list $name $score]}
+    }
+    return $least
+}
+
+# the candidate whose least score is greatest; on a tie the smaller lo current,
+# then the name that sorts first, so the order of the candidates never matters
+proc choose::pick {candidates} {
+    if {![dict size $candidates]} {error "no candidate"}
+    set best {}
+    foreach id [lsort [dict keys $candidates]] {
+        set figures [dict get $candidates $id]
+        if {[catch {choose::scores $figures} scores]} {error "$id: $scores"}
+        lassign [choose::least $scores] name score
+        set current [dict get $figures lo_est_ma]
+        if {$best eq ""
+                || $score > [dict get $best score]
+                || ($score == [dict get $best score] && $current < [dict get $best current])} {
+            set best [dict create id $id least $name score $score current $current]
+        }
+    }
+    dict set best holds [expr {[dict get $best score] >= 1.0}]
+    return $best
+}

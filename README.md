@@ -80,6 +80,18 @@ Both decks include benches/mixer_drive.inc, which holds the LO pulses, the IF lo
 
 benches/study/ideal_exact.tcl integrates the ideal-switch circuit directly and gives the gain that the gain bench must read on ideal_core.
 
+The study core takes VB from an ideal source by default (`vbform 0`), or from one of the networks that the block can make on chip from VDD: a replica of VCM plus the VGS of a diode-connected switch device (`vbform 1`), the same replica tapped by a divider (`vbform 2`), or an rppd divider of VDD (`vbform 3`).
+
+## Sizing
+
+`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors and the VB network on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. The sweep takes about half an hour on 8 cores and is not part of the tests. It records every run's figures in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
+
+| File | Contents |
+|---|---|
+| sizing/device.sp, sizing/device.tcl | on-resistance and gate charge of one switch, each with its cross-check |
+| sizing/stress.sp, sizing/stress.tcl | largest gate-to-source or gate-to-drain voltage with the +2.68 dBm tone, steady and from LO start |
+| sizing/choose.tcl | the limits, the margins that the chosen point must keep, and the choice |
+
 ## Repository
 
 | Folder | Contents |
@@ -88,4 +100,6 @@ benches/study/ideal_exact.tcl integrates the ideal-switch circuit directly and g
 | signoff | shelf.toml, the locked shelf.limits.toml and the pending list |
 | tests | the test runner, cases written here, fixtures from elsewhere, fault patches |
 | benches | testbench decks, their post-processing and the study cores |
+| sizing | the sizing script, its decks and its record of runs |
+| mixer | the sizes that the sizing script chose, generated |
 | docs | review table, CI run table and characterisation tables |

@@ -12,7 +12,7 @@ The gain bench (`benches/gain.sp`) and the two-tone bench (`benches/iip3.sp`) ar
 
 ## Method
 
-The LO inputs are ideal 25% pulses at 2.4 GHz with 25 ps edges. The RF source is 100 ohm differential and each IF pin has 1 pF to VSS. The transient runs with a fixed step of a four-hundredth of the LO period, which divides every pulse corner, and trtol is raised to 1e3 to keep the error control from shortening steps. Steps cut by the error control fall where the signal puts them, which modulates the integration error. The linear core shows -139 dBc in its IM3 bins with the fixed step and -92 dBc with the error control left on. The fixed step is checked by halving it.
+The LO inputs are ideal 25% pulses at 2.4 GHz with 25 ps edges. The RF source is 100 ohm differential and each IF pin has 1 pF to VSS. The transient runs with a fixed step of a four-hundredth of the LO period, which divides every pulse corner, and trtol is raised to 1e3 to keep the error control from shortening steps. Steps cut by the error control fall where the signal puts them, which modulates the integration error. The linear core shows -139 dBc in its IM3 bins with the fixed step and -97 dBc with the error control left on. The fixed step is checked by halving it.
 
 Each gate starts at its settled off level, VB - 0.25 k VDD, and each IF pin at VCM. The guard reads the last two LO periods before the measurement window. A figure is printed as failed unless every gate's mean lies within 5 mV of VB and its peak moved less than 5 mV from one period to the next.
 

@@ -5,10 +5,10 @@ Each finding of the design review of the plan, and each case of the later review
 | Id | Finding | Guarded by | Step | State |
 |---|---|---|---|---|
 | R1 | 25% pulse lost in the buffer chain | lo bench rows lo_duty and lo_duty_edges at ss_cold, pulse width and swing at ss_cold and ff_cold in the sizing report | 2, 5 | open, no LO path or sizing script yet |
-| R2 | IIP3 at ss_cold, not gain, sets the switch | IIP3 table of the sizing report, iip3 on the extracted core | 2, 4 | open, no sizing script yet |
+| R2 | IIP3 at ss_cold, not gain, sets the switch | the sweep of docs/sizing.md (`make sizing`), IIP3 at ss_cold, ss_hot and tt of 36 points of switch width, coupling ratio and VB network, the point chosen on its least margin, and iip3 on the extracted core | 2, 4 | in force at schematic level, chosen point +10.87 dBm at its worst corner (ss_hot) and +11.90 dBm at ss_cold; extracted core open |
 | R3 | IIP3 figure depends on tolerance and level | reltol 1e-5 in `benches/iip3.sp` at a fixed step, tests bench-slope-tt and bench-slope-ss_cold (IM3 slope 3 +- 0.3 between -25 and -20 dBm), bench-floor (linear switches at least 30 dB under), bench-step (halved step within 0.05 dB) and bench-cubic (known intercept within 0.5 dB) in `tests/mixer_bench.test` | 2 | in force on the schematic study core |
 | R4 | coupled gates do not start at their bias | settling guard in `benches/mixer_drive.inc` and `benches/post/mixer.tcl`, tests bench-guard-trips (gates started at VB) and bench-guard-settled in `tests/mixer_bench.test`, and the post-guard tests of `tests/bench_post.test` at 4.9 and 5.1 mV | 2 | in force on the schematic study core |
-| R5 | gate limit on the wrong voltage | row switch_gate_voltage on VGS and VGD of every switch, LO start at ff_cold in the long form | 5, 9 | open, no LO bench yet |
+| R5 | gate limit on the wrong voltage | the gate-stress bench of the sizing study (`sizing/stress.sp`), VGS and VGD of all eight switches, steady and from LO start, in docs/sizing.md; row switch_gate_voltage on the block's LO bench | 2, 5, 9 | sized at schematic level, chosen point 1.449 V; LO bench open |
 | R6 | CI over 60 minutes on 2 cores | run table in docs/ci-budget.md, priced from report.json by every issue that adds runs | 1 | in force, table started with the switch quad cells |
 | R7 | p1db and nf short forms too long | single-transient short forms priced in the run table, sweeps in `make characterise` | 11 | open, no stretch bench yet |
 | R8 | gain bench measures RF at the wrong frequency | test bench-ideal-exact, the ideal-switch core through the gain bench against a direct integration of the same circuit within 0.05 dB; test bench-ideal-closed-form against -0.91 dB is a listed miss, see below | 2 | in force on the schematic study core, closed form open |
@@ -16,7 +16,7 @@ Each finding of the design review of the plan, and each case of the later review
 | R10 | quarter-width final buffer may not move duty | the fault tried on the schematic items first, kept as a listed miss if the duty stays inside 20 to 30% | 5, 8 | open, no LO path yet |
 | R11 | LO current cross-check used a power and half the charge | f VDD times the switched capacitance of every stage plus 0.75 k^2 VDD / Rb, within 25% of lo.idd_ma | 5 | open, no LO bench yet |
 | R12 | steps of work far larger than three hours | eleven steps of one generator, assembly or study each, faults two or three an issue | all | in force |
-| S1 | gate voltage sized and measured with no RF signal | lo bench with a +2.68 dBm RF tone, steady and from LO start, at ff_cold and ff_hot, and the sizing rule on the same figure | 2, 5 | open, no LO bench yet, rule written into the pending row of switch_gate_voltage |
+| S1 | gate voltage sized and measured with no RF signal | the sizing sweep's gate table with the +2.68 dBm tone over a 25 ns beat, steady and from LO start, at ff_cold and ff_hot (docs/sizing.md, `make sizing`), with the hand checks of tests/sizing_stress.test; the lo bench with the same tone | 2, 5 | sized at schematic level, see below; LO bench open, rule written into the pending row of switch_gate_voltage |
 | S2 | gain bench reads the RF amplitude from one RF period | test bench-gain-leak, a 2.4 GHz tone at a tenth of the RF amplitude added at the pins, at two window ends a quarter LO period apart, within 0.05 dB | 2 | in force on the schematic study core |
 
 ## S1. Gate voltage with an RF tone
@@ -31,6 +31,8 @@ The plan sized the gate drive with the switch channel held at 0.6 V, and its lo 
 | ff_hot, RF tone | two LO periods at 40 ns | 1.781 V |
 
 Every run with the tone is over the 1.65 V limit of switch_gate_voltage. The RF and LO tones beat at 40 MHz, so a window of two LO periods reads a different figure wherever it lands (1.661 V at ff_cold with the window at 120 ns). The rule for the lo bench and for the sizing study is that lo.vgs_max_v is the worse of steady LO and LO start, with the tone at the compression target applied, at ff_cold and ff_hot, and over at least one whole 25 ns beat.
+
+The sizing study (docs/sizing.md, from `make sizing`) moved the point. Its VB is a replica of VCM plus one VGS, which reads 0.947 V at ff_cold and 0.808 V at ff_hot, the coupling ratio is 0.7 and the pulse gates are to rest high, so the first gate excursion after LO start is downward. With 40 um switches and the tone, the largest gate voltage is then 1.449 V in the steady ff_cold run and 1.440 V from LO start at ff_hot. A start from a low rest would reach 1.549 V at ff_cold. The bench and its hand checks are in sizing/stress.sp and tests/sizing_stress.test.
 
 ## R8. The ideal-switch gain in the gain bench
 
