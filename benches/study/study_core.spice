@@ -1,6 +1,7 @@
 * schematic study core of the mixer: four switch quads, dc-block and coupling caps,
 * gate bias to vb and if bias to vcm
-* the passives are ideal, because this core only proves the benches and the sizing
+* the coupling, bias, dc-block and vb decoupling passives are ideal, because this core
+* only proves the benches and the sizing
 
 * gate coupling, gate bias and if bias, shared by every study core
 .subckt study_drive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS

@@ -29,7 +29,11 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | iip3_cubic, iip3_linear | two-tone | cubic_core, ideal_core | tt | 5.7, 5.1 |
 | direct integration of ideal_core | benches/study/ideal_exact.tcl | | tt | 9.2 |
 
-That is 218 core-seconds of simulation. A two-tone run on the study core takes 25 s against the budget of one core-minute for each bench and corner on the extracted block, and the extracted core will be slower, so the budget is to be priced again on its netlist. `make study` runs the same set and two more two-tone runs, and is not part of CI.
+| sizing tests | tests/sizing.test, tests/sizing_device.test, tests/sizing_stress.test | study_core, ideal_core, one switch | tt, ff_cold | 0.9, 1.5, 8.4 (wall, whole file, 2 cores) |
+
+The sizing tests read the committed record of the sweep and run only short decks: the device decks at tt and ss_cold (about 0.2 s each), four ideal-core gate-stress runs and one study-core run at ff_cold (about 5 s). The sweep itself (`make sizing`, 36 points of 11 runs each, 410 runs in all) took 30 minutes on 8 cores and is not part of CI.
+
+That is 218 core-seconds of simulation in the mixer bench runs, and about 14 more in the sizing tests. A two-tone run on the study core takes 25 s against the budget of one core-minute for each bench and corner on the extracted block, and the extracted core will be slower, so the budget is to be priced again on its netlist. `make study` runs the same set and two more two-tone runs, and is not part of CI.
 
 ## Whole CI run
 
@@ -37,10 +41,10 @@ That is 218 core-seconds of simulation. A two-tone run on the study core takes 2
 |---|---|---|---|
 | layouts | `make layouts` | 1.0 | 0.9 |
 | extracted netlists | `make netlists` | 4.2 | 4.2 |
-| own tests (126 cases, 20 ngspice runs) | `tclsh tests/run.tcl` | 155.3 | 245.0 |
+| own tests (225 cases) | `tclsh tests/run.tcl` | 140.4 | 253.5 |
 | signoff | `signoff run signoff/shelf.toml` | 12.3 | 19.0 |
-| whole | `.ci/run` on a fresh clone with an empty HOME | 158.6 | 239.7 |
+| whole | `.ci/run` on a fresh clone with an empty HOME | 152.4 | 273.4 |
 
-The whole run is that of commit 094fb3c on this machine, pinned to two cores with `taskset -c 0,1`. The step times and the check times (from build/signoff/shelf/report.json) come from a second run of a clone of commit 46ee7e4, whose tests ran one case fewer. The whole run uses about 5% of the 50-minute budget.
+The whole run and the own-test step are those of commit eb572f9 on this machine, pinned to two cores with `taskset -c 0,1`, the own tests run again alone in the same clone. The commit after it changes only a comment, the wording of docs/sizing.md and this table. The layout, netlist and signoff step times and the check times (from build/signoff/shelf/report.json) come from a run of a clone of commit 46ee7e4, whose layouts and signoff configuration are the same. The whole run uses about 5% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.

@@ -2,7 +2,7 @@
 
 The chosen point (w20u_k0.7_replica) has switches of 40 um, each two units of 20 um in 8 fingers at 0.13 um, coupling caps of 242 fF for a coupling ratio k of 0.7, gate bias resistors of 11.6 kohm, and VB from the replica network, which gives 0.808 to 1.014 V over the corners. It holds every limit below with the margin that the table at the end asks for.
 
-The figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). The command `make sizing` ran them and recorded every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
+The figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). The command `make sizing` ran them and recorded every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
 
 ## Switch device
 
