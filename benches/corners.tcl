@@ -32,3 +32,11 @@ proc corners::settings {name} {
     }
     error "unknown corner $name"
 }
+
+# model sections and temperature of a corner, the lines after a deck's title
+proc corners::header {name} {
+    set settings [corners::settings $name]
+    list ".lib cornerMOSlv.lib [dict get $settings section]" \
+        ".lib cornerRES.lib [dict get $settings res]" \
+        ".temp [dict get $settings temp]"
+}

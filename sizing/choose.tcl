@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post mixer.tcl]
+
 namespace eval choose {
     # figure, sense, limit, margin the chosen point must keep, unit
     variable limits {
@@ -25,7 +27,7 @@ proc choose::limit {name} {
 }
 
 proc choose::number {name value} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+    if {![mixer::is_number $value]} {
         error "$name is '$value', not a number"
     }
     return [expr {double($value)}]

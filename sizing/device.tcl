@@ -11,13 +11,7 @@ namespace eval device {
     # printed by the deck, in V, ohm, F and C
     variable figures {gate_v low_v high_v ron_ohm gds_ron_ohm cgg_avg_f charge_c cgate_f}
     variable positive {ron_ohm gds_ron_ohm cgg_avg_f charge_c cgate_f}
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable width {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(u|n)?$}
-}
-
-proc device::is_number {text} {
-    variable number
-    regexp $number $text
 }
 
 # deck for one switch (two units of w, nf fingers each) at a corner, with the
@@ -32,7 +26,7 @@ proc device::deck {corner w nf gate low high} {
     if {![regexp $width $w -> size] || $size <= 0} {error "unit width '$w' is not a width"}
     if {![string is integer -strict $nf] || $nf < 1} {error "fingers '$nf' is not a positive whole number"}
     foreach name {gate low high} {
-        if {![device::is_number [set $name]]} {error "$name level '[set $name]' is not a number"}
+        if {![mixer::is_number [set $name]]} {error "$name level '[set $name]' is not a number"}
     }
     if {$low >= $high} {error "the gate swing from $low V to $high V does not rise"}
 
@@ -42,10 +36,7 @@ proc device::deck {corner w nf gate low high} {
     set text [bench::set_parameters $text [dict create w $w nf $nf vcm $vcm gate $gate low $low high $high]]
 
     set newline [string first \n $text]
-    set header [list \
-        ".lib cornerMOSlv.lib [dict get $settings section]" \
-        ".temp [dict get $settings temp]"]
-    return "[string range $text 0 $newline][join $header \n]\n[string range $text $newline+1 end]"
+    return "[string range $text 0 $newline][join [corners::header $corner] \n]\n[string range $text $newline+1 end]"
 }
 
 # figures of one run, strictly: every figure once, as a number, and the end line
@@ -72,7 +63,7 @@ proc device::parse {text} {
         if {![regexp {^(\w+)\s*=} $line -> name] || $name ni $figures} continue
         if {![regexp {^\w+ = (\S+)$} $line -> value]} {error "$where: cannot read '$line'"}
         if {[dict exists $result $name]} {error "$where: $name given twice"}
-        if {![device::is_number $value]} {error "$where: $name is '$value', not a number"}
+        if {![mixer::is_number $value]} {error "$where: $name is '$value', not a number"}
         dict set result $name [expr {double($value)}]
     }
 
@@ -89,7 +80,7 @@ proc device::parse {text} {
 # 1 when a and b differ by at most tolerance times the smaller magnitude, else 0
 proc device::agree {a b tolerance} {
     foreach name {a b tolerance} {
-        if {![device::is_number [set $name]]} {error "$name '[set $name]' is not a number"}
+        if {![mixer::is_number [set $name]]} {error "$name '[set $name]' is not a number"}
     }
     if {$tolerance < 0} {error "tolerance $tolerance is negative"}
     expr {abs($a - $b) <= $tolerance * min(abs($a), abs($b))}

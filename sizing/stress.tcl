@@ -5,7 +5,6 @@ namespace eval stress {
     variable switches {q0a q0b q1a q1b q2a q2b q3a q3b}
     variable gates {g_p0 g_p1 g_p2 g_p3}
     variable figures {vb_mean_v lo_load_ma vgs_max_v}
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc stress::deck {core corner {core_parameters {}} {deck_parameters {}}} {
@@ -14,8 +13,7 @@ proc stress::deck {core corner {core_parameters {}} {deck_parameters {}}} {
 }
 
 proc stress::value {text where} {
-    variable number
-    if {![regexp $number $text]} {error "$where holds '$text'"}
+    if {![mixer::is_number $text]} {error "$where holds '$text'"}
     return [expr {double($text)}]
 }
 

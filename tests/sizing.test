@@ -209,18 +209,18 @@ test sizing-simulate-failure {a vb run whose ngspice fails stops the sweep} -bod
     string match "ngspice failed in *vb*" $message
 } -result 1
 
-# figures that the sweep takes by hand, against its own runs at the chosen point
+# figures that the sweep takes from formulas, against its own runs at the chosen point
 set sizing_derived [sizing::derive $sizing_records]
 set sizing_chosen [dict get $sizing_derived points [dict get [sizing::chosen_point $sizing_derived] id]]
 
-test sizing-off-level {the hand off level at ff_hot is within 30 mV of the lowest gate voltage of the steady ff_hot run} -body {
+test sizing-off-level {the off level from the formula at ff_hot is within 30 mV of the lowest gate voltage of the steady ff_hot run} -body {
     set formula [dict get $sizing_chosen off_vgs_v]
     set simulated [dict get $sizing_chosen off_sim_v]
-    expr {abs($formula - $simulated) < 0.03 ? "" : "$formula V by hand against $simulated V"}
+    expr {abs($formula - $simulated) < 0.03 ? "" : "$formula V from the formula against $simulated V simulated"}
 } -result {}
 
-test sizing-lo-load {the hand gate load current is within 15% of the current from the pulse sources} -body {
+test sizing-lo-load {the gate load current from the formula is within 15% of the current from the pulse sources} -body {
     set formula [dict get $sizing_chosen lo_load_ma]
     set simulated [dict get $sizing_chosen lo_sim_ma]
-    expr {abs($formula - $simulated) < 0.15 * $simulated ? "" : "$formula mA by hand against $simulated mA"}
+    expr {abs($formula - $simulated) < 0.15 * $simulated ? "" : "$formula mA from the formula against $simulated mA simulated"}
 } -result {}

@@ -109,8 +109,8 @@ test device-disagreements {both cross-checks just past 2% are named, just inside
 
 # decks and levels
 test device-deck-header {models and temperature of the corner follow the title} -body {
-    lrange [split [device::deck ss_cold 10u 8 1.68 0.6 1.68] \n] 0 2
-} -result {{on-resistance and gate capacitance of one mixer switch at vcm} {.lib cornerMOSlv.lib mos_ss} {.temp -40}}
+    lrange [split [device::deck ss_cold 10u 8 1.68 0.6 1.68] \n] 0 3
+} -result {{on-resistance and gate capacitance of one mixer switch at vcm} {.lib cornerMOSlv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.temp -40}}
 
 test device-deck-parameters {width, fingers and levels reach the deck} -body {
     set deck [device::deck tt 2.5u 8 1.7 0.65 1.75]
@@ -184,7 +184,7 @@ test device-cgate-hand {gate capacitance of 2 x 10u within 30% of toxo, lap and 
     set figures [dict get [device_result wide] tt 10u]
     dict with figures {
         set hand [expr {$overlap + $channel * ($high_v - $low_v - 0.5) / ($high_v - $low_v)}]
-        if {![device::agree $cgate_f $hand 0.3]} {return [format "%.3g F against %.3g F by hand" $cgate_f $hand]}
+        if {![device::agree $cgate_f $hand 0.3]} {return [format "%.3g F against %.3g F from the model card" $cgate_f $hand]}
     }
 } -result {}
 

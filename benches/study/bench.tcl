@@ -47,11 +47,8 @@ proc bench::deck {template core corner {core_parameters {}} {deck_parameters {}}
 
     # the title stays the first line
     set newline [string first \n $text]
-    set header [list \
-        ".lib cornerMOSlv.lib [dict get $settings section]" \
-        ".lib cornerRES.lib [dict get $settings res]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd=[dict get $settings vdd]"]
+    set header [corners::header $corner]
+    lappend header ".param vdd=[dict get $settings vdd]"
     foreach file [dict get $cores $core] {
         lappend header ".include [file join $root $file]"
     }

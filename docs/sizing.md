@@ -182,9 +182,9 @@ Ideal switches of the chosen point's on-resistance at tt (29.91 ohm), with its c
 
 ## Cross-checks
 
-The off-state VGS of the sweep is the hand figure VB - 0.25 k VDD - VCM. At the chosen point it is -0.023 V at ff_hot, and the lowest gate voltage of the steady ff_hot run, less VCM, is -0.040 V, which also holds the RF tone's pull on the gates and the corner's own gate charge.
+The off-state VGS of the sweep comes from the formula VB - 0.25 k VDD - VCM. At the chosen point it is -0.023 V at ff_hot, and the lowest gate voltage of the steady ff_hot run, less VCM, is -0.040 V, which also holds the RF tone's pull on the gates and the corner's own gate charge.
 
-The gate load current of the chosen point is 0.962 mA by hand and 1.047 mA from the pulse sources of the steady ff_cold run, 8.2% apart. The hand figure takes the gate charge at tt.
+The gate load current of the chosen point is 0.962 mA from the formula above and 1.047 mA from the pulse sources of the steady ff_cold run, 8.2% apart. The formula takes the gate charge at tt.
 
 ## Chosen point
 
