@@ -43,8 +43,8 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | extracted netlists | `make netlists` | 4.2 | 4.2 |
 | own tests (225 cases) | `tclsh tests/run.tcl` | 140.4 | 253.5 |
 | signoff | `signoff run signoff/shelf.toml` | 12.3 | 19.0 |
-| whole | `.ci/run` on a fresh clone with an empty HOME | 152.4 | 273.4 |
+| whole | `.ci/run` on a fresh clone with an empty HOME | 190.5 | 287.2 |
 
-The whole run and the own-test step are those of commit eb572f9 on this machine, pinned to two cores with `taskset -c 0,1`, the own tests run again alone in the same clone. The commit after it changes only a comment, the wording of docs/sizing.md and this table. The layout, netlist and signoff step times and the check times (from build/signoff/shelf/report.json) come from a run of a clone of commit 46ee7e4, whose layouts and signoff configuration are the same. The whole run uses about 5% of the 50-minute budget.
+The whole run is that of commit 48fe2e1 on this machine, pinned to two cores with `taskset -c 0,1`. The same run of commit eb572f9, whose tests are the same, took 152.4 s, so the wall time varies by about a quarter from run to run here. The own-test step is that of eb572f9, run again alone in its clone. The layout, netlist and signoff step times and the check times (from build/signoff/shelf/report.json) come from a run of a clone of commit 46ee7e4, whose layouts and signoff configuration are the same. The whole run uses about 5% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
