@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell printf 'namespace eval shelf {}\nsource cells/library.tcl\nputs [dict keys $$shelf::library]\n' | tclsh)
 GENERATORS := $(wildcard cells/*.tcl)
 
-.PHONY: all layouts netlists test unit signoff characterise study sizing clean
+.PHONY: all layouts netlists test unit signoff characterise passives study sizing clean
 .DELETE_ON_ERROR:
 
 # signoff extract runs share its work folders, so they go one at a time
@@ -43,6 +43,9 @@ signoff: layouts
 
 characterise: all
 	tclsh benches/quad/characterise.tcl
+
+passives: netlists
+	tclsh benches/passives/check.tcl
 
 clean:
 	rm -rf build

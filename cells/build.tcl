@@ -1,6 +1,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here switch_quad.tcl]
+source [file join $here rppd_array.tcl]
+source [file join $here cmim_array.tcl]
 source [file join $here library.tcl]
 
 proc shelf::build {cell folder} {

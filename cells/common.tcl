@@ -29,10 +29,12 @@ proc shelf::need_name {generator key value} {
     }
 }
 
+# returns the value as a decimal, because expr reads 010 as octal
 proc shelf::need_number {generator key value} {
     if {![regexp {^[0-9]+(\.[0-9]*)?$|^\.[0-9]+$} $value]} {
         error "$generator: $key '$value' is not a positive number in um"
     }
+    return [scan $value %f]
 }
 
 proc shelf::need_count {generator key value minimum} {

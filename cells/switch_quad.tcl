@@ -7,7 +7,7 @@ proc shelf::switch_quad {args} {
 
     # parameter checks
     shelf::need_name switch_quad name $name
-    foreach key {w l track} {shelf::need_number switch_quad $key [set $key]}
+    foreach key {w l track} {set $key [shelf::need_number switch_quad $key [set $key]]}
     shelf::need_count switch_quad nf $nf 1
     shelf::need_count switch_quad dummies $dummies 1
     set nf [scan $nf %d]

@@ -43,31 +43,7 @@ proc device::deck {corner w nf gate low high} {
 proc device::parse {text} {
     variable figures
     variable positive
-    set result {}
-    set ended 0
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
-        set where "line $index"
-        if {[regexp -nocase {\m(error|warning)} $line]} {error "$where: ngspice says '$line'"}
-        if {$ended} {
-            if {$line ne "" && ![string match Note:* $line]} {error "$where: output after the end line"}
-            continue
-        }
-        if {$line eq "device end"} {
-            set ended 1
-            continue
-        }
-
-        if {![regexp {^(\w+)\s*=} $line -> name] || $name ni $figures} continue
-        if {![regexp {^\w+ = (\S+)$} $line -> value]} {error "$where: cannot read '$line'"}
-        if {[dict exists $result $name]} {error "$where: $name given twice"}
-        if {![mixer::is_number $value]} {error "$where: $name is '$value', not a number"}
-        dict set result $name [expr {double($value)}]
-    }
-
-    if {!$ended} {error "no end line, ngspice stopped early"}
+    set result [bench::printed $text "device end" $figures]
     foreach name $figures {
         if {![dict exists $result $name]} {error "no $name"}
     }

@@ -132,6 +132,35 @@ proc bench::figures {output} {
     return $figures
 }
 
+# the named figures of an ngspice log, strictly: each at most once and a
+# number, no error or warning, and nothing but notes after the end line
+proc bench::printed {text end names} {
+    set result {}
+    set ended 0
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        set where "line $index"
+        if {[regexp -nocase {\m(error|warning)} $line]} {error "$where: ngspice says '$line'"}
+        if {$ended} {
+            if {$line ne "" && ![string match Note:* $line]} {error "$where: output after the end line"}
+            continue
+        }
+        if {$line eq $end} {
+            set ended 1
+            continue
+        }
+        if {![regexp {^(\w+)\s*=} $line -> name] || $name ni $names} continue
+        if {![regexp {^\w+ = (\S+)$} $line -> value]} {error "$where: cannot read '$line'"}
+        if {[dict exists $result $name]} {error "$where: $name given twice"}
+        if {![mixer::is_number $value]} {error "$where: $name is '$value', not a number"}
+        dict set result $name [expr {double($value)}]
+    }
+    if {!$ended} {error "no end line, ngspice stopped early"}
+    return $result
+}
+
 # im3 under its own tone in dB for each path and product, from the intercept
 proc bench::im3_dbc {parsed} {
     set level [dict get $parsed level]

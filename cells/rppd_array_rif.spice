@@ -1,0 +1,7 @@
+* IF bias resistors to VCM, 20 kohm each
+
+.include rppd_array.spice
+
+.subckt rppd_array_rif R1A R1B R2A R2B R3A R3B R4A R4B VSS
+x1 R1A R1B R2A R2B R3A R3B R4A R4B VSS rppd_array w=0.5u l=39.11u
+.ends

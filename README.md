@@ -1,6 +1,6 @@
 # SHELF
 
-SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. The switch quad generator is written, and the others stand in signoff/pending until they are. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
+SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. The switch quad, rppd array and cap_cmim array generators are written, and the others stand in signoff/pending until they are. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
 
 ## Tools
 
@@ -23,7 +23,7 @@ On a fresh machine:
     make          # every layout, netlist and view, built from source into build/
     make test     # own tests, then signoff run signoff/shelf.toml, then signoff/pending
 
-`make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
+`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md; tests/passives.test runs the same check. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
 
 `make test` fails when a test fails that is not listed in `tests/misses`, or when signoff ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -31,11 +31,23 @@ On a fresh machine:
 
 Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CELL.mag` and `build/gds/CELL.gds`.
 
-| Cell | Generator call | Switch width |
+| Cell | Generator call | Size |
 |---|---|---|
-| switch_quad | `shelf::switch_quad` with its defaults | 10 um |
-| switch_quad_w20 | `w 10 nf 8` | 20 um |
-| switch_quad_min | `w 0.3 nf 1 dummies 1 track 0.3` | 0.6 um |
+| switch_quad | `shelf::switch_quad` with its defaults | 10 um switches |
+| switch_quad_w20 | `w 10 nf 8` | 20 um switches |
+| switch_quad_min | `w 0.3 nf 1 dummies 1 track 0.3` | 0.6 um switches |
+| rppd_array | `shelf::rppd_array` with its defaults | four 5.3 kohm bars |
+| rppd_array_rb | `count 4 w 0.5 l 22.51 dummies 1` | four gate bias resistors of 11.57 kohm |
+| rppd_array_rif | `count 4 w 0.5 l 39.11 dummies 1` | four IF bias resistors of 20 kohm |
+| rppd_array_vb | `count 1 w 0.5 l 200 dummies 1` | the VB feed, 0.5 by 200 um |
+| cmim_array | `shelf::cmim_array` with its defaults | two caps of two 5 um units |
+| cmim_array_cc | `unit 6.3 units 4 groups 4 rows 4 track 1` | four LO coupling caps of 242 fF |
+| cmim_array_dc | `unit 28.81 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 5 pF |
+| cmim_array_vb | `unit 25.77 units 1 groups 1 rows 1 track 1` | the VB decoupling cap, 1 pF |
+| rppd_array_min | `count 1 w 0.5 l 0.5 dummies 1` | the smallest bar |
+| cmim_array_min | `unit 2` | the default array with the smallest unit |
+
+The block sizes come from mixer/sizes.tcl (docs/sizing.md). Bar lengths and unit sides are set from the kit's model formulas, R = 260 ohm l / (w + 0.012 um) + 2 (35 ohm um) / w for rppd and C = 1.5 fF/um2 s^2 + 0.16 fF/um s for one cap_cmim unit of side s, and benches/passives/check.tcl (test passives-real-sizes) holds each within 1% of the sizing figure. The rppd subckt of the kit widens the bar by 6 nm and its model card by 6 nm more.
 
 ### switch_quad
 
@@ -60,6 +72,51 @@ Two matched nmos switches A and B, each split into two units placed ABBA in one 
 The generator refuses a finger (w / nf) under 0.3 um or off the 10 nm grid, a length under 0.13 um or off the 10 nm grid, a finger count or dummy count that is not a whole number of at least one, a track under 0.3 um, and any missing or non-numeric value. The error names the parameter. The subcircuit in `cells/switch_quad.spice` takes the same parameters as defaults.
 
 The extracted on-resistance of A is higher than that of B by 0.4 ohm in switch_quad and 0.7 ohm in switch_quad_w20, which is 1.1 to 2.1% of the 20 um switch over the corners and fails the 1% limit of the characterisation (docs/quad-characterisation.md, from `make characterise`). Extraction puts each port at the middle of its track, and the A units lie at the ends of the row, farther along the Metal2 tracks from that point. The strip resistances themselves cancel: the shallower drain track of A and its deeper source track differ from those of B by the same 0.38 ohm a strip in opposite directions (read from the resistors of build/extracted/switch_quad.spice). The mismatch therefore depends on where the block taps the tracks, and stays open, as release:miss:quad_ron_mismatch in signoff/pending, until the mixer core taps them.
+
+### rppd_array
+
+A row of equal rppd bars of one width and length, with dummy bars at both ends and a p+ substrate tap ring around the row. Each bar is a straight rppd of the kit generator with square head contacts and Metal2 pads over both heads. The dummy bars have both heads strapped to the ring on Metal1. One EXTBlock rectangle covers every bar and its heads, 0.18 um beyond the poly, and the ring stands 0.5 um outside it.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| name | rppd_array | cell name |
+| count | 4 | resistors |
+| w | 0.5 | bar width in um |
+| l | 10 | bar length in um, between the heads |
+| dummies | 1 | dummy bars at each end |
+
+| Port | Layer | Net |
+|---|---|---|
+| R1A, R1B, ... | Metal2 | top and bottom end of resistor 1, and so on from the left |
+| VSS | Metal1 | tap ring and dummy bars |
+
+The generator refuses a width under 0.5 um or a length under 0.5 um (the shortest salicide block between the heads), either off the 10 nm grid, a count or dummy count that is not a whole number of at least one, and any missing or non-numeric value.
+
+Three traps of the kit are handled in the generator. Magic writes rppd without EXTBlock (GDS 111/0), so the generator adds it as a mask hint, which Magic writes to the GDS. The bars are drawn with `bar 0`, because the kit deck refuses the bar contacts of the Magic generator (CntB.h1). The Metal2 head pads of the kit generator are under the minimum Metal2 area and are enlarged to 0.4 um squares.
+
+### cmim_array
+
+Equal cap_cmim units in a grid, grouped into capacitors whose centroids all sit at the centre of the grid. Units are given to groups in pairs mirrored through the centre, so a capacitor of more than one group needs an even number of units. Each row has a routing channel under it. The top plate of each unit drops on TopMetal1 through a TopVia1 pad to Metal4, and the bottom plate through a Metal5 tab and Via4. Metal4 stubs take both down to one Metal3 track for each port, and the tracks join Metal4 buses at the sides, PLUS on the left and MINUS on the right. The units are drawn with `guard 0`, because a guard ring turns the kit's cap_cmim into a cap_rfcmim.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| name | cmim_array | cell name |
+| unit | 5 | side of one square unit in um |
+| units | 2 | units in each capacitor |
+| groups | 2 | capacitors |
+| rows | 2 | rows of units |
+| track | 0.3 | width of the tracks, stubs and buses in um, which also sets the pads and via arrays |
+
+| Port | Layer | Net |
+|---|---|---|
+| PLUS1, PLUS2, ... | Metal4 | top plate (TopMetal1) of capacitor 1, and so on |
+| MINUS1, MINUS2, ... | Metal4 | bottom plate (Metal5) of capacitor 1, and so on |
+
+The generator refuses a unit under 2 um (the smallest the kit generator draws) or over 30 um, a unit or track off the 10 nm grid, a track under 0.3 um or too wide for its unit, a count of units, groups or rows that is not a whole number of at least one, rows that do not divide the units, an odd number of units in a capacitor when there are two or more capacitors, and any missing or non-numeric value.
+
+The wiring sets the series resistance of each capacitor. docs/passives.md (from `make passives`) gives it at 2.4 GHz for every built array: 3.75 ohm for cmim_array_dc with its 2 um tracks and 5.51 ohm for cmim_array_cc with its 1 um tracks. Trial builds of the same two arrays with 0.3 um tracks, run on their RC netlists while the widths were chosen and not kept in the repository, read 33 and 18 ohm. The wider tracks cost area, and cmim_array_dc grows from 8687 to 11318 um2.
+
+The capacitance of a group lies within 4% of 1.5 fF/um2 times its area in every built array except cmim_array_min, whose 2 um units hold 13.57 fF against 12.00 fF (docs/passives.md). The kit's edge term adds 5.3% at that size and the wiring between the plates about 8%, so the area figure misses the 10% of the check there. The case stays in as a listed miss and as release:miss:cmim_min_area_capacitance in signoff/pending.
 
 ## Mixer benches
 
