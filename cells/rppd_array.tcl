@@ -32,8 +32,8 @@ proc shelf::rppd_array {args} {
     set block_y [expr {$l / 2.0 + $poly_end + $implant}]
 
     # bars in one row from the kit generator
-    # bar 0 keeps square head contacts, because the kit deck refuses the
-    # generator's bar contacts (CntB.h1)
+    # bar 0 keeps square head contacts, as signoff's list of IHP traps asks
+    # (CntB.h1), although a trial with bar contacts also passed the kit deck
     load $name
     magic::box values 0 0 0 0
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \

@@ -23,7 +23,7 @@ On a fresh machine:
     make          # every layout, netlist and view, built from source into build/
     make test     # own tests, then signoff run signoff/shelf.toml, then signoff/pending
 
-`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md; tests/passives.test runs the same check. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
+`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md, and tests/passives.test runs the same check. It fails while a figure lies outside its limit, as that of cmim_array_min does now, and writes the report all the same. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
 
 `make test` fails when a test fails that is not listed in `tests/misses`, or when signoff ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -92,7 +92,7 @@ A row of equal rppd bars of one width and length, with dummy bars at both ends a
 
 The generator refuses a width under 0.5 um or a length under 0.5 um (the shortest salicide block between the heads), either off the 10 nm grid, a count or dummy count that is not a whole number of at least one, and any missing or non-numeric value.
 
-Three traps of the kit are handled in the generator. Magic writes rppd without EXTBlock (GDS 111/0), so the generator adds it as a mask hint, which Magic writes to the GDS. The bars are drawn with `bar 0`, because the kit deck refuses the bar contacts of the Magic generator (CntB.h1). The Metal2 head pads of the kit generator are under the minimum Metal2 area and are enlarged to 0.4 um squares.
+Three traps of the kit are handled in the generator. Magic writes rppd without EXTBlock (GDS 111/0), so the generator adds it as a mask hint, which Magic writes to the GDS. The bars are drawn with `bar 0`, which keeps square head contacts, as signoff's list of IHP traps asks (CntB.h1). A trial build with the generator's bar contacts also passed the kit deck, at 0.5 and 2 um bar widths. The Metal2 head pads of the kit generator are under the minimum Metal2 area and are enlarged to 0.4 um squares.
 
 ### cmim_array
 

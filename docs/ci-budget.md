@@ -4,13 +4,13 @@ CI must end within 50 minutes on a 2-core machine (15 minutes on 8), and the sig
 
 ## Runs
 
-The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the three switch quad cells.
+The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the thirteen cells: three switch quads, five rppd arrays and five cap_cmim arrays.
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
-| drc | switch_quad, switch_quad_w20, switch_quad_min | n/a | n/a | n/a | none | 11.5 |
-| lvs | the same three | n/a | n/a | n/a | none | 1.7 |
-| pex | the same three | n/a | n/a | n/a | none | 2.3 |
+| drc | the thirteen cells of signoff/shelf.toml | n/a | n/a | n/a | none | 16.2 |
+| lvs | the same | n/a | n/a | n/a | none | 10.4 |
+| pex | the same | n/a | n/a | n/a | none | 11.6 |
 | spec | no bench yet | 7 listed | none | none | n/a | 0.0 |
 
 ## Own test runs
@@ -30,6 +30,9 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | direct integration of ideal_core | benches/study/ideal_exact.tcl | | tt | 9.2 |
 
 | sizing tests | tests/sizing.test, tests/sizing_device.test, tests/sizing_stress.test | study_core, ideal_core, one switch | tt, ff_cold | 0.9, 1.5, 8.4 (wall, whole file, 2 cores) |
+| passive arrays | tests/passives.test, one deck for each rppd and cap_cmim cell and the planted netlists | extracted cells | tt | 5.2 (whole file, one core) |
+
+The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 33 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
 
 The sizing tests read the committed record of the sweep and run only short decks: the device decks at tt and ss_cold (about 0.2 s each), four ideal-core gate-stress runs and one study-core run at ff_cold (about 5 s). The sweep itself (`make sizing`, 36 points of 11 runs each, 410 runs in all) took 30 minutes on 8 cores and is not part of CI.
 
@@ -39,12 +42,12 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 
 | Step | Command | Wall time on 2 cores (s) | CPU time (s) |
 |---|---|---|---|
-| layouts | `make layouts` | 1.0 | 0.9 |
-| extracted netlists | `make netlists` | 4.2 | 4.2 |
-| own tests (225 cases) | `tclsh tests/run.tcl` | 140.4 | 253.5 |
-| signoff | `signoff run signoff/shelf.toml` | 12.3 | 19.0 |
-| whole | `.ci/run` on a fresh clone with an empty HOME | 190.5 | 287.2 |
+| layouts | `make layouts` | 5.4 | 5.4 |
+| extracted netlists | `make netlists` | 21.4 | 21.7 |
+| own tests (444 cases) | `tclsh tests/run.tcl` | 201.2 | 297.6 |
+| signoff | `signoff run signoff/shelf.toml` | 17.0 | 28.4 |
+| whole | `.ci/run` on a fresh clone with an empty HOME | 230.2 | 330.7 |
 
-The whole run is that of commit 48fe2e1 on this machine, pinned to two cores with `taskset -c 0,1`. The same run of commit eb572f9, whose tests are the same, took 152.4 s, so the wall time varies by about a quarter from run to run here. The own-test step is that of eb572f9, run again alone in its clone. The layout, netlist and signoff step times and the check times (from build/signoff/shelf/report.json) come from a run of a clone of commit 46ee7e4, whose layouts and signoff configuration are the same. The whole run uses about 5% of the 50-minute budget.
+The whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The whole run uses about 8% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
