@@ -16,9 +16,10 @@ proc shelf::cmim_groups {rows columns groups} {
     return $owner
 }
 
+dict set shelf::defaults cmim_array {name cmim_array unit 5 units 2 groups 2 rows 2 track 0.3}
+
 proc shelf::cmim_array {args} {
-    set defaults {name cmim_array unit 5 units 2 groups 2 rows 2 track 0.3}
-    set p [shelf::parameters cmim_array $defaults $args]
+    set p [shelf::parameters cmim_array [dict get $shelf::defaults cmim_array] $args]
     dict with p {}
 
     # parameter checks

@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
+dict set shelf::defaults rppd_array {name rppd_array count 4 w 0.5 l 10 dummies 1}
+
 proc shelf::rppd_array {args} {
-    set defaults {name rppd_array count 4 w 0.5 l 10 dummies 1}
-    set p [shelf::parameters rppd_array $defaults $args]
+    set p [shelf::parameters rppd_array [dict get $shelf::defaults rppd_array] $args]
     dict with p {}
 
     # parameter checks

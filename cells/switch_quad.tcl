@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
+dict set shelf::defaults switch_quad {name switch_quad w 5 l 0.13 nf 4 dummies 2 track 0.6}
+
 proc shelf::switch_quad {args} {
-    set defaults {name switch_quad w 5 l 0.13 nf 4 dummies 2 track 0.6}
-    set p [shelf::parameters switch_quad $defaults $args]
+    set p [shelf::parameters switch_quad [dict get $shelf::defaults switch_quad] $args]
     dict with p {}
 
     # parameter checks

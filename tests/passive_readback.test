@@ -14,20 +14,12 @@ proc passive_readback {args} {
     return [list $status [string trim [string map {"child process exited abnormally" ""} $output]]]
 }
 
-# the defaults a generator merges under the library call
-proc passive_defaults {generator} {
-    if {![regexp {set defaults \{([^\}]*)\}} [info body shelf::$generator] -> defaults]} {
-        error "no defaults in shelf::$generator"
-    }
-    return $defaults
-}
-
 # built cells
 set passive_counts {rppd_array {count dummies} cmim_array {units groups rows}}
 dict for {cell call} $shelf::library {
     set generator [lindex $call 0]
     if {![dict exists $passive_counts $generator]} continue
-    set parameters [dict merge [passive_defaults $generator] [lrange $call 1 end]]
+    set parameters [dict merge [dict get $shelf::defaults $generator] [lrange $call 1 end]]
     set counts [lmap key [dict get $passive_counts $generator] {dict get $parameters $key}]
     set mode [string range $generator 0 3]
     test passive-readback-$cell "$cell read back from its GDS" -body {

@@ -1,5 +1,6 @@
 namespace eval shelf {}
 source [file join $::root cells library.tcl]
+source [file join $::root cells switch_quad.tcl]
 set checker [file join $::root tests quad_readback.py]
 
 # run the checker and return its exit code and output
@@ -15,7 +16,7 @@ proc readback {path fingers dummies} {
 # built cells
 dict for {cell call} $shelf::library {
     if {[lindex $call 0] ne "switch_quad"} continue
-    set parameters [dict merge {nf 4 dummies 2} [lrange $call 1 end]]
+    set parameters [dict merge [dict get $shelf::defaults switch_quad] [lrange $call 1 end]]
     test readback-$cell "$cell read back from its GDS" -body {
         readback [file join $::root build gds $cell.gds] [dict get $parameters nf] [dict get $parameters dummies]
     } -result {0 ok}

@@ -85,8 +85,7 @@ proc passives::load_sizes {path} {
     return $sizes
 }
 
-# defaults are taken from the generator's own source, and the call is merged
-# into them by the generator's parameter check
+# the call merged into the generator's defaults by its own parameter check
 proc passives::parameters {call} {
     variable root
     variable generators
@@ -95,11 +94,8 @@ proc passives::parameters {call} {
     set child [interp create]
     try {
         interp eval $child [list source [file join $root cells $generator.tcl]]
-        set body [interp eval $child [list info body shelf::$generator]]
-        if {![regexp {\n\s*set defaults (\{[^\}]*\})} $body -> defaults]} {
-            error "no defaults in the $generator generator"
-        }
-        set parameters [interp eval $child [list shelf::parameters $generator [lindex $defaults 0] [lrange $call 1 end]]]
+        set defaults [dict get [interp eval $child {set shelf::defaults}] $generator]
+        set parameters [interp eval $child [list shelf::parameters $generator $defaults [lrange $call 1 end]]]
     } finally {
         interp delete $child
     }
