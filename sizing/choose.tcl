@@ -9,18 +9,31 @@ namespace eval choose {
         off_margin_v min 0    0.1  V
         lo_est_ma    max 3    0.5  mA
     }
+
+    # the same with the lo path simulated: gain and iip3 through the lo path,
+    # the duty of every phase at 1.2 V by both measures as its distance to the
+    # nearer bound of 20 to 30%, the phase error at the corners and under
+    # mismatch (mean and 3 sigma), and the simulated supply current
+    variable lo_limits {
+        gain_db        min -4   1.0  dB
+        iip3_dbm       min 3    3.0  dBm
+        vgs_max_v      max 1.65 0.05 V
+        off_margin_v   min 0    0.1  V
+        duty_margin    min 0    1.5  points
+        phase_deg      max 2    0.5  deg
+        phase_3sigma   max 2    0.5  deg
+        idd_ma         max 3    0.5  mA
+    }
 }
 
-proc choose::names {} {
-    variable limits
+proc choose::names {{table limits}} {
     set names {}
-    foreach {name sense limit margin unit} $limits {lappend names $name}
+    foreach {name sense limit margin unit} [set ::choose::$table] {lappend names $name}
     return $names
 }
 
-proc choose::limit {name} {
-    variable limits
-    foreach {figure sense limit margin unit} $limits {
+proc choose::limit {name {table limits}} {
+    foreach {figure sense limit margin unit} [set ::choose::$table] {
         if {$figure eq $name} {return [dict create sense $sense limit $limit margin $margin unit $unit]}
     }
     error "no limit for $name"
@@ -35,20 +48,20 @@ proc choose::number {name value} {
 
 # margin of a figure over its limit in units of the margin it must keep,
 # so 1 is just enough and below 0 fails the limit
-proc choose::score {name value} {
+proc choose::score {name value {table limits}} {
     set value [choose::number $name $value]
-    set row [choose::limit $name]
+    set row [choose::limit $name $table]
     set limit [dict get $row limit]
     set margin [dict get $row margin]
     if {[dict get $row sense] eq "min"} {return [expr {($value - $limit) / $margin}]}
     return [expr {($limit - $value) / $margin}]
 }
 
-proc choose::scores {figures} {
+proc choose::scores {figures {table limits}} {
     set result {}
-    foreach name [choose::names] {
+    foreach name [choose::names $table] {
         if {![dict exists $figures $name]} {error "no $name"}
-        dict set result $name [choose::score $name [dict get $figures $name]]
+        dict set result $name [choose::score $name [dict get $figures $name] $table]
     }
     return $result
 }
@@ -64,14 +77,15 @@ proc choose::least {scores} {
 
 # the candidate whose least score is greatest; on a tie the smaller lo current,
 # then the name that sorts first, so the order of the candidates never matters
-proc choose::pick {candidates} {
+proc choose::pick {candidates {table limits}} {
     if {![dict size $candidates]} {error "no candidate"}
+    set tiebreak [expr {$table eq "limits" ? "lo_est_ma" : "idd_ma"}]
     set best {}
     foreach id [lsort [dict keys $candidates]] {
         set figures [dict get $candidates $id]
-        if {[catch {choose::scores $figures} scores]} {error "$id: $scores"}
+        if {[catch {choose::scores $figures $table} scores]} {error "$id: $scores"}
         lassign [choose::least $scores] name score
-        set current [dict get $figures lo_est_ma]
+        set current [dict get $figures $tiebreak]
         if {$best eq ""
                 || $score > [dict get $best score]
                 || ($score == [dict get $best score] && $current < [dict get $best current])} {

@@ -12,11 +12,6 @@ proc stress::deck {core corner {core_parameters {}} {deck_parameters {}}} {
     bench::deck $template $core $corner $core_parameters $deck_parameters
 }
 
-proc stress::value {text where} {
-    if {![mixer::is_number $text]} {error "$where holds '$text'"}
-    return [expr {double($text)}]
-}
-
 # one run read strictly, so a line of ours that does not read or comes twice
 # is an error and so is a missing one
 proc stress::parse {text} {
@@ -38,7 +33,7 @@ proc stress::parse {text} {
 
         if {[regexp {^(\w+) =\s*(.*)$} $line -> name value] && $name in $figures} {
             if {[dict exists $result $name]} {error "$where: $name given twice"}
-            dict set result $name [stress::value $value "$where: $name"]
+            dict set result $name [mixer::value $value "$where: $name"]
         } elseif {[string match "switch *" $line]} {
             if {![regexp {^switch (\S+) gs (\S*) gd (\S*)$} $line -> name source drain]} {
                 error "$where: cannot read '$line'"
@@ -46,7 +41,7 @@ proc stress::parse {text} {
             if {$name ni $switches} {error "$where: unknown switch $name"}
             if {[dict exists $result switch $name]} {error "$where: switch $name given twice"}
             dict set result switch $name [list \
-                [stress::value $source "$where: $name gs"] [stress::value $drain "$where: $name gd"]]
+                [mixer::value $source "$where: $name gs"] [mixer::value $drain "$where: $name gd"]]
         } elseif {[string match "gate *" $line]} {
             if {![regexp {^gate (\S+) peak (\S*) min (\S*)$} $line -> name peak low]} {
                 error "$where: cannot read '$line'"
@@ -54,18 +49,18 @@ proc stress::parse {text} {
             if {$name ni $gates} {error "$where: unknown gate $name"}
             if {[dict exists $result gate $name]} {error "$where: gate $name given twice"}
             dict set result gate $name [list \
-                [stress::value $peak "$where: $name peak"] [stress::value $low "$where: $name min"]]
+                [mixer::value $peak "$where: $name peak"] [mixer::value $low "$where: $name min"]]
         } elseif {[string match "window *" $line]} {
             if {![regexp {^window (\S*) (\S*)$} $line -> from to]} {error "$where: cannot read '$line'"}
             if {[dict exists $result window]} {error "$where: window given twice"}
-            dict set result window [list [stress::value $from "$where: window"] [stress::value $to "$where: window"]]
+            dict set result window [list [mixer::value $from "$where: window"] [mixer::value $to "$where: window"]]
         } elseif {[string match "worst *" $line]} {
             if {![regexp {^worst (\S+) (gs|gd) at (\S*)$} $line -> name pair time]} {
                 error "$where: cannot read '$line'"
             }
             if {$name ni $switches} {error "$where: unknown switch $name"}
             if {[dict exists $result worst]} {error "$where: worst given twice"}
-            dict set result worst [list $name $pair [stress::value $time "$where: worst time"]]
+            dict set result worst [list $name $pair [mixer::value $time "$where: worst time"]]
         } elseif {[string match "run stopped *" $line]} {
             error "$where: $line"
         } elseif {$line eq "stress end"} {
@@ -121,7 +116,7 @@ proc stress::worst {results} {
     set worst ""
     foreach {name result} $results {
         if {![dict exists $result vgs_max_v]} {error "$name has no vgs_max_v"}
-        set value [stress::value [dict get $result vgs_max_v] "$name vgs_max_v"]
+        set value [mixer::value [dict get $result vgs_max_v] "$name vgs_max_v"]
         if {$worst eq "" || $value > [dict get $worst value]} {
             set worst [dict create name $name value $value result $result]
         }

@@ -158,7 +158,7 @@ test sizing-record-other-choice {a gate-level run of another point than the chos
         lappend records [list $kind $key $figures]
     }
     catch {sizing::outputs $records [file join $sizing_scratch other]} message
-    string match "the chosen run at tt is of nokit_point, but the sweep chooses *" $message
+    string match "the chosen run at tt is of nokit_point, but the study chooses *" $message
 } -result 1
 
 test sizing-read-garbled {a record line that does not read is refused with its line} -body {

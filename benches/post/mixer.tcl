@@ -13,6 +13,12 @@ proc mixer::is_number {text} {
     regexp $number $text
 }
 
+# a number of a log, or an error that says where it stood
+proc mixer::value {text where} {
+    if {![mixer::is_number $text]} {error "$where holds '$text'"}
+    return [expr {double($text)}]
+}
+
 proc mixer::read_log {path} {
     if {![file isfile $path]} {error "no ngspice output $path"}
     set handle [open $path]

@@ -30,9 +30,15 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | direct integration of ideal_core | benches/study/ideal_exact.tcl | | tt | 9.2 |
 
 | sizing tests | tests/sizing.test, tests/sizing_device.test, tests/sizing_stress.test | study_core, ideal_core, one switch | tt, ff_cold | 0.9, 1.5, 8.4 (wall, whole file, 2 cores) |
+| LO path reader | tests/lo.test, three lo decks (ideal pulses twice, the real path at tt) | study_core | tt | 16.0 (wall, whole file, 2 cores) |
+| LO current cross-check | tests/lo_charge.test, one lo deck and two charge decks | study_core | ff_cold | 22.4 (wall, whole file, 2 cores) |
+| chain spread cross-check | tests/lo_spread.test, twelve threshold-shift runs and twelve mismatch samples, one period each | study_core | tt | 38.4 (wall, whole file, 2 cores) |
+| LO step and choice | tests/sizing_lo.test, planted records only | none | none | 0.1 (wall, whole file) |
 | passive arrays | tests/passives.test, one deck for each rppd and cap_cmim cell and the planted netlists | extracted cells | tt | 5.2 (whole file, one core) |
 
 The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 33 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
+
+The LO path step (`tclsh sizing/size_iq_mixer.tcl --lo`) is not part of CI either. It made 385 corner runs, 160 mismatch samples, 24 mixer runs through the LO path and 14 check runs, which took 63 minutes on 8 cores (01:24 to 02:27 here) with other jobs sharing them, and about a minute more for the check runs. Its tests read the record and run the lo deck only in the short forms of the table above.
 
 The sizing tests read the committed record of the sweep and run only short decks: the device decks at tt and ss_cold (about 0.2 s each), four ideal-core gate-stress runs and one study-core run at ff_cold (about 5 s). The sweep itself (`make sizing`, 36 points of 11 runs each, 410 runs in all) took 30 minutes on 8 cores and is not part of CI.
 

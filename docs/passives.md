@@ -9,12 +9,12 @@ A bar of length l and width w (in um) is expected at 260 l / w + 2 x 35 / w ohm,
 | Cell | Figure | Extracted | Formula | Deviation (%) | Result |
 |---|---|---|---|---|---|
 | rppd_array | R1 (ohm) | 5248.15 | 5340.00 | -1.72 | pass |
-| rppd_array_rb | R1 (ohm) | 11600.88 | 11845.20 | -2.06 | pass |
+| rppd_array_rb | R1 (ohm) | 23148.54 | 23670.00 | -2.20 | pass |
 | rppd_array_rif | R1 (ohm) | 20030.57 | 20477.20 | -2.18 | pass |
 | rppd_array_vb | R1 (ohm) | 101732.50 | 104140.00 | -2.31 | pass |
 | rppd_array_min | R1 (ohm) | 423.93 | 400.00 | +5.98 | pass |
 | cmim_array | C1 (fF) | 77.72 | 75.00 | +3.63 | pass |
-| cmim_array_cc | C1 (fF) | 245.38 | 238.14 | +3.04 | pass |
+| cmim_array_cc | C1 (fF) | 123.86 | 118.28 | +4.72 | pass |
 | cmim_array_dc | C1 (fF) | 5016.71 | 4980.10 | +0.74 | pass |
 | cmim_array_vb | C1 (fF) | 1002.32 | 996.14 | +0.62 | pass |
 | cmim_array_min | C1 (fF) | 13.57 | 12.00 | +13.10 | fail |
@@ -25,11 +25,11 @@ The block-size cells must hold the sizes of `mixer/sizes.tcl` within 1 %. Resist
 
 | Cell | Quantity | Sizing | Cell | Deviation (%) | Result |
 |---|---|---|---|---|---|
-| rppd_array_rb | rb (ohm) | 11570 | 11570.86 | +0.01 | pass |
+| rppd_array_rb | rb (ohm) | 23120 | 23118.52 | -0.01 | pass |
 | rppd_array_rif | rif (ohm) | 20000 | 20000.55 | 0.00 | pass |
 | rppd_array_vb | vb_rw (um) | 0.5 | 0.50 | 0.00 | pass |
 | rppd_array_vb | vb_rl (um) | 200 | 200.00 | 0.00 | pass |
-| cmim_array_cc | cc (fF) | 242 | 242.17 | +0.07 | pass |
+| cmim_array_cc | cc (fF) | 121.1 | 121.12 | +0.02 | pass |
 | cmim_array_dc | cdc (fF) | 5000 | 4998.53 | -0.03 | pass |
 | cmim_array_vb | cvb (fF) | 1000 | 1000.26 | +0.03 | pass |
 
@@ -40,7 +40,7 @@ The series resistance of group 1 is the real part of the impedance at PLUS1 at 2
 | Cell | C1 (fF) | Series resistance (ohm) | Q |
 |---|---|---|---|
 | cmim_array | 77.72 | 29.79 | 28.6 |
-| cmim_array_cc | 245.38 | 5.51 | 49.0 |
+| cmim_array_cc | 123.86 | 4.96 | 108.0 |
 | cmim_array_dc | 5016.71 | 3.75 | 3.5 |
 | cmim_array_vb | 1002.32 | 16.64 | 4.0 |
 | cmim_array_min | 13.57 | 25.64 | 190.5 |

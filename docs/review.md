@@ -4,7 +4,7 @@ Each finding of the design review of the plan, and each case of the later review
 
 | Id | Finding | Guarded by | Step | State |
 |---|---|---|---|---|
-| R1 | 25% pulse lost in the buffer chain | lo bench rows lo_duty and lo_duty_edges at ss_cold, pulse width and swing at ss_cold and ff_cold in the sizing report | 2, 5 | open, no LO path or sizing script yet |
+| R1 | 25% pulse lost in the buffer chain | the LO path step of docs/sizing.md (`tclsh sizing/size_iq_mixer.tcl --lo`): the pulse is formed only in the pulse gates, the duty of every phase is read by its mean and by its crossings at 1.2 V at all seven corners, and the pulse peak at 1.08 V at ss_cold and ss_hot; lo bench rows lo_duty and lo_duty_edges on the block | 4, 7 | sized at schematic level: the chosen LO path (nand_mid) reads 24.7 to 27.6% at 1.2 V, but its pulses peak at 0.80 V of 1.08 V at ss_cold, see L1; lo bench open |
 | R2 | IIP3 at ss_cold, not gain, sets the switch | the sweep of docs/sizing.md (`make sizing`), IIP3 at ss_cold, ss_hot and tt of 36 points of switch width, coupling ratio and VB network, the point chosen on its least margin, and iip3 on the extracted core | 2, 4 | in force at schematic level, chosen point +10.87 dBm at its worst corner (ss_hot) and +11.90 dBm at ss_cold; extracted core open |
 | R3 | IIP3 figure depends on tolerance and level | reltol 1e-5 in `benches/iip3.sp` at a fixed step, tests bench-slope-tt and bench-slope-ss_cold (IM3 slope 3 +- 0.3 between -25 and -20 dBm), bench-floor (linear switches at least 30 dB under), bench-step (halved step within 0.05 dB) and bench-cubic (known intercept within 0.5 dB) in `tests/mixer_bench.test` | 2 | in force on the schematic study core |
 | R4 | coupled gates do not start at their bias | settling guard in `benches/mixer_drive.inc` and `benches/post/mixer.tcl`, tests bench-guard-trips (gates started at VB) and bench-guard-settled in `tests/mixer_bench.test`, and the post-guard tests of `tests/bench_post.test` at 4.9 and 5.1 mV | 2 | in force on the schematic study core |
@@ -14,10 +14,12 @@ Each finding of the design review of the plan, and each case of the later review
 | R8 | gain bench measures RF at the wrong frequency | test bench-ideal-exact, the ideal-switch core through the gain bench against a direct integration of the same circuit within 0.05 dB; test bench-ideal-closed-form against -0.91 dB is a listed miss, see below | 2 | in force on the schematic study core, closed form open |
 | R9 | IF short planted as metal cannot be caught | if_short_gain planted as a few-ohm rsil bridge between the IF routes | 8 | open, no block layout yet |
 | R10 | quarter-width final buffer may not move duty | the fault tried on the schematic items first, kept as a listed miss if the duty stays inside 20 to 30% | 5, 8 | open, no LO path yet |
-| R11 | LO current cross-check used a power and half the charge | f VDD times the switched capacitance of every stage plus 0.75 k^2 VDD / Rb, within 25% of lo.idd_ma | 5 | open, no LO bench yet |
+| R11 | LO current cross-check used a power and half the charge | f VDD times the switched capacitance of every node plus 0.75 k^2 VDD / Rb and the VB feed (sizing/lo_charge.tcl), within 25% of the simulated current: the chosen combination in docs/sizing.md and test lo-charge-compare in tests/lo_charge.test; lo.idd_ma on the block | 4, 7 | in force at schematic level, 2.503 mA estimated against 2.805 mA simulated at ff_cold (-10.8%); lo bench open |
 | R12 | steps of work far larger than three hours | eleven steps of one generator, assembly or study each, faults two or three an issue | all | in force |
 | S1 | gate voltage sized and measured with no RF signal | the sizing sweep's gate table with the +2.68 dBm tone over a 25 ns beat, steady and from LO start, at ff_cold and ff_hot (docs/sizing.md, `make sizing`), with the hand checks of tests/sizing_stress.test; the lo bench with the same tone | 2, 5 | sized at schematic level, see below; LO bench open, rule written into the pending row of switch_gate_voltage |
 | S2 | gain bench reads the RF amplitude from one RF period | test bench-gain-leak, a 2.4 GHz tone at a tenth of the RF amplitude added at the pins, at two window ends a quarter LO period apart, within 0.05 dB | 2 | in force on the schematic study core |
+| L1 | switch size rests on a wrong LO-current factor | the LO path step of docs/sizing.md: five LO path candidates (NOR2, and NAND2 with an inverter at four sizes) on each of the seven switch points that keep their margins with ideal pulses, at every corner, with the simulated supply current in place of the 2.1 factor, and gain and IIP3 through the LO path for the four screened combinations | 4 | in force at schematic level; no combination keeps every margin, see below; release:miss rows in signoff/pending |
+| M1 | I/Q phase error under mismatch may bind before the LO current | 40 fixed-seed samples of mos_tt_mismatch for each screened combination in docs/sizing.md, with every LO path device one instance a finger, and the chain delay spread against the kit's threshold spread (sizing/lo_spread.tcl, tests/lo_spread.test) | 4 | in force at schematic level; the chosen combination reads a mean of +0.057 and a sigma of 0.792 degree, 2.434 degree at 3 sigma against 2; release:miss:lo_phase_mismatch |
 
 ## S1. Gate voltage with an RF tone
 
@@ -43,3 +45,7 @@ The plan expected ideal switches to read the 25% closed form 20 log10(2 sqrt 2 /
 ngspice's `fourier` command analyses only the last period of the frequency it is given, so at 2.44 GHz it reads 0.41 ns of the record and cannot separate the RF tone from LO leakage at 2.4 GHz. The deck `benches/review/rf_fourier.sp` adds 2.5 mV at 2.4 GHz to a 25 mV tone at 2.44 GHz. At end times of 100 ns and 112.5 ns, `fourier 2.44e9` read 27.516 mV and 22.484 mV. Read as harmonic 61 of `fourier 40e6` over the last 25 ns, with nfreqs 64 and fourgridsize 8192, both read 24.9995 mV. A 10% error in the RF amplitude moves the gain by 0.9 dB, and the sign depends only on the end time, so repeated runs agree with each other.
 
 Both decks were run once each as `PDK=ihp-sg13g2 ngspice -b DECK.sp` in a folder holding a copy of the kit's `.spiceinit`.
+
+## L1 and M1. The LO path at schematic level
+
+The LO path step of the sizing study (docs/sizing.md, from `tclsh sizing/size_iq_mixer.tcl --lo`, record sizing/results.txt) drove each of the seven switch points that keep their margins with ideal pulses through five LO path candidates at every corner. The chosen combination is the 20 um switch at k 0.7 with the replica VB (w10u_k0.7_replica) and the NAND2 and inverter path nand_mid. It draws 2.805 mA at ff_cold, so it holds the 3 mA row but not the 0.5 mA the study keeps. Every 40 um point draws 2.84 mA or more even with the smallest candidate, and its pulses peak at 0.61 V or less at 1.08 V, and the NOR2 path draws 4.1 mA or more everywhere. Through the LO path the chosen combination reads an IIP3 of +10.09 dBm at tt but +1.94 dBm at ss_cold and +0.12 dBm at ss_hot, where the 1.08 V supply leaves its pulses at 0.80 to 0.82 V, against +8.60 dBm at ss_hot with ideal pulses. Under mismatch its phase error reads 2.434 degrees at 3 sigma. These three stand in signoff/pending as release:miss rows, and docs/sizing.md names the lever for each.
