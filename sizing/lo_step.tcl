@@ -177,7 +177,6 @@ proc sizing::derive_lo {derived records {complete 1}} {
     variable lo_samples
     variable lo_screen
     variable lo_mixer_corners
-    variable lo_supply
     variable lo_input_limit
     set points [sizing::lo_points $derived]
     set cases [sizing::lo_cases]
@@ -282,8 +281,8 @@ proc sizing::derive_lo {derived records {complete 1}} {
     }
 
     # the combinations with the greatest least margin on the corner figures
-    # get the mismatch samples and the mixer benches through the lo path
-    # a candidate that loads its input with more than the limit is never screened
+    # get the mismatch samples and the mixer benches through the lo path; a
+    # candidate that loads its input with more than the limit is never screened
     set order {}
     dict for {id row} $combinations {
         if {[dict get $row input_ff] <= $lo_input_limit} {lappend order [list $id [dict get $row screen]]}
