@@ -194,16 +194,10 @@ proc lo::parse {text} {
     variable phases
     variable inputs
     set result [dict create phase {} input {} ended 0]
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
+    lassign [mixer::log_lines $text "lo end"] lines ended
+    dict set result ended $ended
+    foreach {index line} $lines {
         set where "line $index"
-        if {[regexp -nocase {\m(error|warning|failed)\M} $line]} {error "$where: ngspice says '$line'"}
-        if {[dict get $result ended]} {
-            if {$line ne "" && ![string match Note:* $line]} {error "$where: output after the end line"}
-            continue
-        }
         if {[string match "window *" $line]} {
             if {![regexp {^window (\S*) (\S*) (\S*)$} $line -> from to periods]} {error "$where: cannot read '$line'"}
             if {[dict exists $result window]} {error "$where: window given twice"}
@@ -241,8 +235,6 @@ proc lo::parse {text} {
             dict set result supply [mixer::value $value "$where: supply"]
         } elseif {[string match "run stopped *" $line]} {
             error "$where: $line"
-        } elseif {$line eq "lo end"} {
-            dict set result ended 1
         }
     }
 

@@ -19,18 +19,10 @@ proc stress::parse {text} {
     variable gates
     variable figures
     set result [dict create switch {} gate {} ended 0]
-    set index 0
-
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
+    lassign [mixer::log_lines $text "stress end"] lines ended
+    dict set result ended $ended
+    foreach {index line} $lines {
         set where "line $index"
-        if {[regexp -nocase {\m(error|warning|failed)\M} $line]} {error "$where: ngspice says '$line'"}
-        if {[dict get $result ended]} {
-            if {$line ne "" && ![string match Note:* $line]} {error "$where: output after the end line"}
-            continue
-        }
-
         if {[regexp {^(\w+) =\s*(.*)$} $line -> name value] && $name in $figures} {
             if {[dict exists $result $name]} {error "$where: $name given twice"}
             dict set result $name [mixer::value $value "$where: $name"]
@@ -63,8 +55,6 @@ proc stress::parse {text} {
             dict set result worst [list $name $pair [mixer::value $time "$where: worst time"]]
         } elseif {[string match "run stopped *" $line]} {
             error "$where: $line"
-        } elseif {$line eq "stress end"} {
-            dict set result ended 1
         }
     }
 

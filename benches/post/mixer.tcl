@@ -19,6 +19,30 @@ proc mixer::value {text where} {
     return [expr {double($text)}]
 }
 
+# the lines of a log before its end line, as line number and trimmed line,
+# and whether the end line came: an ngspice error, warning or failed measure
+# anywhere, or anything but notes after the end line, is an error
+proc mixer::log_lines {text end} {
+    set lines {}
+    set ended 0
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        if {[regexp -nocase {\m(error|warning|failed)\M} $line]} {error "line $index: ngspice says '$line'"}
+        if {$ended} {
+            if {$line ne "" && ![string match Note:* $line]} {error "line $index: output after the end line"}
+            continue
+        }
+        if {$line eq $end} {
+            set ended 1
+            continue
+        }
+        lappend lines $index $line
+    }
+    list $lines $ended
+}
+
 proc mixer::read_log {path} {
     if {![file isfile $path]} {error "no ngspice output $path"}
     set handle [open $path]

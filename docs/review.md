@@ -5,10 +5,10 @@ Each finding of the design review of the plan, and each case of the later review
 | Id | Finding | Guarded by | Step | State |
 |---|---|---|---|---|
 | R1 | 25% pulse lost in the buffer chain | the LO path step of docs/sizing.md (`tclsh sizing/size_iq_mixer.tcl --lo`): the pulse is formed only in the pulse gates, the duty of every phase is read by its mean and by its crossings at 1.2 V at all seven corners, and the pulse peak at 1.08 V at ss_cold and ss_hot; lo bench rows lo_duty and lo_duty_edges on the block | 4, 7 | sized at schematic level: the chosen LO path (nand_mid) reads 24.7 to 27.6% at 1.2 V, but its pulses peak at 0.80 V of 1.08 V at ss_cold, see L1; lo bench open |
-| R2 | IIP3 at ss_cold, not gain, sets the switch | the sweep of docs/sizing.md (`make sizing`), IIP3 at ss_cold, ss_hot and tt of 36 points of switch width, coupling ratio and VB network, the point chosen on its least margin, and iip3 on the extracted core | 2, 4 | in force at schematic level, chosen point +10.87 dBm at its worst corner (ss_hot) and +11.90 dBm at ss_cold; extracted core open |
+| R2 | IIP3 at ss_cold, not gain, sets the switch | the sweep of docs/sizing.md (`make sizing`), IIP3 at ss_cold, ss_hot and tt of 36 points of switch width, coupling ratio and VB network, the point chosen on its least margin, and iip3 on the extracted core | 2, 4 | in force at schematic level; the chosen point (w10u_k0.7_replica) reads +8.60 dBm at ss_hot and +10.43 dBm at ss_cold with ideal pulses, but +0.12 and +1.94 dBm through its LO path (see L1); extracted core open |
 | R3 | IIP3 figure depends on tolerance and level | reltol 1e-5 in `benches/iip3.sp` at a fixed step, tests bench-slope-tt and bench-slope-ss_cold (IM3 slope 3 +- 0.3 between -25 and -20 dBm), bench-floor (linear switches at least 30 dB under), bench-step (halved step within 0.05 dB) and bench-cubic (known intercept within 0.5 dB) in `tests/mixer_bench.test` | 2 | in force on the schematic study core |
 | R4 | coupled gates do not start at their bias | settling guard in `benches/mixer_drive.inc` and `benches/post/mixer.tcl`, tests bench-guard-trips (gates started at VB) and bench-guard-settled in `tests/mixer_bench.test`, and the post-guard tests of `tests/bench_post.test` at 4.9 and 5.1 mV | 2 | in force on the schematic study core |
-| R5 | gate limit on the wrong voltage | the gate-stress bench of the sizing study (`sizing/stress.sp`), VGS and VGD of all eight switches, steady and from LO start, in docs/sizing.md; row switch_gate_voltage on the block's LO bench | 2, 5, 9 | sized at schematic level, chosen point 1.449 V; LO bench open |
+| R5 | gate limit on the wrong voltage | the gate-stress bench of the sizing study (`sizing/stress.sp`), VGS and VGD of all eight switches, steady and from LO start, in docs/sizing.md; row switch_gate_voltage on the block's LO bench | 2, 5, 9 | sized at schematic level with ideal pulses, chosen point 1.480 V at ff_cold; not yet run through the LO path; LO bench open |
 | R6 | CI over 60 minutes on 2 cores | run table in docs/ci-budget.md, priced from report.json by every issue that adds runs | 1 | in force, table started with the switch quad cells |
 | R7 | p1db and nf short forms too long | single-transient short forms priced in the run table, sweeps in `make characterise` | 11 | open, no stretch bench yet |
 | R8 | gain bench measures RF at the wrong frequency | test bench-ideal-exact, the ideal-switch core through the gain bench against a direct integration of the same circuit within 0.05 dB; test bench-ideal-closed-form against -0.91 dB is a listed miss, see below | 2 | in force on the schematic study core, closed form open |
@@ -34,7 +34,7 @@ The plan sized the gate drive with the switch channel held at 0.6 V, and its lo 
 
 Every run with the tone is over the 1.65 V limit of switch_gate_voltage. The RF and LO tones beat at 40 MHz, so a window of two LO periods reads a different figure wherever it lands (1.661 V at ff_cold with the window at 120 ns). The rule for the lo bench and for the sizing study is that lo.vgs_max_v is the worse of steady LO and LO start, with the tone at the compression target applied, at ff_cold and ff_hot, and over at least one whole 25 ns beat.
 
-The sizing study (docs/sizing.md, from `make sizing`) moved the point. Its VB is a replica of VCM plus one VGS, which reads 0.947 V at ff_cold and 0.808 V at ff_hot, the coupling ratio is 0.7 and the pulse gates are to rest high, so the first gate excursion after LO start is downward. With 40 um switches and the tone, the largest gate voltage is then 1.449 V in the steady ff_cold run and 1.440 V from LO start at ff_hot. A start from a low rest would reach 1.549 V at ff_cold. The bench and its hand checks are in sizing/stress.sp and tests/sizing_stress.test.
+The sizing study (docs/sizing.md, from `make sizing`) moved the point. Its VB is a replica of VCM plus one VGS, which reads 0.947 V at ff_cold and 0.808 V at ff_hot, the coupling ratio is 0.7 and the pulse gates are to rest high, so the first gate excursion after LO start is downward. With the 40 um switches that the sweep chose first and the tone, the largest gate voltage was 1.449 V in the steady ff_cold run and 1.440 V from LO start at ff_hot. The LO path step then moved the point to 20 um switches at the same k and VB network (see L1), which read 1.480 V steady at ff_cold, 1.439 V from LO start at ff_hot, and 1.595 V from a low rest at ff_cold, all with ideal pulses. The bench and its hand checks are in sizing/stress.sp and tests/sizing_stress.test.
 
 ## R8. The ideal-switch gain in the gain bench
 

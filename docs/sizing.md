@@ -2,7 +2,7 @@
 
 The chosen point (w10u_k0.7_replica) has switches of 20 um, each two units of 10 um in 8 fingers at 0.13 um, coupling caps of 121 fF for a coupling ratio k of 0.7, gate bias resistors of 23.1 kohm, and VB from the replica network, which gives 0.808 to 1.014 V over the corners. Its LO path is the candidate nand_mid of the section on the LO path. No combination of switch point and LO path holds every limit with its margin, and this is the best one found. Its least margin is on iip3_dbm (-0.96 of the margin it must keep).
 
-The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose w20u_k0.7_replica, on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `make sizing` ran them and recorded every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step again on the recorded sweep.
+The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose w20u_k0.7_replica, on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `make sizing` made the sweep's runs and `tclsh sizing/size_iq_mixer.tcl --lo` the LO path step's on the recorded sweep. Both record every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
 
 ## Switch device
 
