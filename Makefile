@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell printf 'namespace eval shelf {}\nsource cells/library.tcl\nputs [dict keys $$shelf::library]\n' | tclsh)
 GENERATORS := $(wildcard cells/*.tcl)
 
-.PHONY: all layouts netlists test unit signoff characterise passives study sizing clean
+.PHONY: all layouts netlists test unit signoff characterise passives study sizing area clean
 .DELETE_ON_ERROR:
 
 # signoff extract runs share its work folders, so they go one at a time
@@ -46,6 +46,11 @@ characterise: all
 
 passives: netlists
 	tclsh benches/passives/check.tcl
+
+# reads the cell areas of the last signoff run, and asks for make signoff when
+# there is none
+area:
+	tclsh sizing/area.tcl
 
 clean:
 	rm -rf build

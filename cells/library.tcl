@@ -1,19 +1,21 @@
 # every cell that make builds, with the generator call that draws it
 # the _rb, _rif, _vb, _cc and _dc cells carry the block's sizes from
 # mixer/sizes.tcl, turned into bar lengths and unit sides with the kit's
-# formulas (tests passives-real-sizes and benches/passives/check.tcl check them)
+# formulas (tests passives-real-sizes and benches/passives/check.tcl check them);
+# switch_quad_vb is the vb decoupling, a long-gate quad whose drains, sources
+# and body the block ties to vss (test sizing-cvb-cell)
 set shelf::library {
     switch_quad     {switch_quad name switch_quad}
     switch_quad_w20 {switch_quad name switch_quad_w20 w 10 nf 8}
     switch_quad_min {switch_quad name switch_quad_min w 0.3 nf 1 dummies 1 track 0.3}
+    switch_quad_vb  {switch_quad name switch_quad_vb w 1.26 l 4 nf 1 dummies 1 track 0.3}
     rppd_array      {rppd_array name rppd_array}
     rppd_array_rb   {rppd_array name rppd_array_rb count 4 w 0.5 l 45.25 dummies 1}
     rppd_array_rif  {rppd_array name rppd_array_rif count 4 w 0.5 l 39.11 dummies 1}
-    rppd_array_vb   {rppd_array name rppd_array_vb count 1 w 0.5 l 200 dummies 1}
+    rppd_array_vb   {rppd_array name rppd_array_vb count 1 w 0.5 l 100 dummies 1}
     rppd_array_min  {rppd_array name rppd_array_min count 1 w 0.5 l 0.5 dummies 1}
     cmim_array      {cmim_array name cmim_array}
     cmim_array_cc   {cmim_array name cmim_array_cc unit 4.44 units 4 groups 4 rows 4 track 1}
-    cmim_array_dc   {cmim_array name cmim_array_dc unit 28.81 units 4 groups 2 rows 2 track 2}
-    cmim_array_vb   {cmim_array name cmim_array_vb unit 25.77 units 1 groups 1 rows 1 track 1}
+    cmim_array_dc   {cmim_array name cmim_array_dc unit 15.76 units 4 groups 2 rows 2 track 2}
     cmim_array_min  {cmim_array name cmim_array_min unit 2}
 }

@@ -8,9 +8,9 @@ namespace eval lo {
     # widest finger of a chain or gate device, in um
     variable finger 1.0
 
-    # the two 50% inputs that form each phase, through chains that invert once
-    # more than the pulse gate needs (the gates rest high): the one whose edge
-    # starts the pulse, then the one whose edge ends it
+    # the two 50% inputs that form each phase through inverting chains (gates
+    # resting high; lo::netlist swaps them for chains that rest the gates low):
+    # the one whose edge starts the pulse, then the one whose edge ends it
     variable pairs {
         lo_p0 {in qp}
         lo_p1 {qn in}

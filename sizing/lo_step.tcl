@@ -2,16 +2,18 @@ source [file join [file dirname [file normalize [info script]]] lo.tcl]
 source [file join [file dirname [file normalize [info script]]] lo_spread.tcl]
 
 namespace eval sizing {
-    # lo path candidates, each resting high; widths in um: the first stage's
-    # nmos and the chain's taper, pmos over nmos in the chain, then the pulse
-    # gate's nmos and pmos, the start input's device that only holds the output,
-    # and for nand2_inv the inverter after it
+    # lo path candidates, each resting in the study's rest state; widths in um:
+    # the first stage's nmos and the chain's taper, pmos over nmos in the chain,
+    # then the pulse gate's nmos and pmos, the start input's device that only
+    # holds the output, and for nand2_inv the inverter after it. A chain ends
+    # at the same last stage as the three-stage chain of the earlier step (two
+    # stages with the gates resting low).
     variable lo_candidates {
-        nor2        {logic nor2 stages 4 first 1.0 taper 2.2 ratio 2 gate_n 4 gate_p 16 hold 1}
-        nand_small  {logic nand2_inv stages 3 first 1.5 taper 1.41 ratio 2 gate_n 4.5 gate_p 4.5 hold 1 final_n 6 final_p 9}
-        nand_mid    {logic nand2_inv stages 3 first 1.5 taper 1.58 ratio 2 gate_n 5 gate_p 5 hold 1 final_n 7 final_p 10.5}
-        nand_medium {logic nand2_inv stages 3 first 1.5 taper 1.73 ratio 2 gate_n 6 gate_p 6 hold 1 final_n 8 final_p 12}
-        nand_large  {logic nand2_inv stages 3 first 1.5 taper 2 ratio 2 gate_n 8 gate_p 8 hold 1 final_n 11 final_p 16}
+        nor2        {logic nor2 stages 3 first 1.0 taper 3.26 ratio 2 gate_n 4 gate_p 16 hold 1}
+        nand_small  {logic nand2_inv stages 2 first 1.5 taper 1.99 ratio 2 gate_n 4.5 gate_p 4.5 hold 1 final_n 6 final_p 9}
+        nand_mid    {logic nand2_inv stages 2 first 1.5 taper 2.5 ratio 2 gate_n 5 gate_p 5 hold 1 final_n 7 final_p 10.5}
+        nand_medium {logic nand2_inv stages 2 first 1.5 taper 2.99 ratio 2 gate_n 6 gate_p 6 hold 1 final_n 8 final_p 12}
+        nand_large  {logic nand2_inv stages 2 first 1.5 taper 4 ratio 2 gate_n 8 gate_p 8 hold 1 final_n 11 final_p 16}
     }
 
     # duty rows are read at 1.2 V at every corner, the rest at the corner's supply
@@ -154,7 +156,17 @@ proc sizing::simulate_lo_screened {folder derived screened} {
     return $records
 }
 
+# every candidate must rest as the study chose, since the vb network is sized for it
+proc sizing::lo_check_rest {} {
+    variable lo_candidates
+    variable rest
+    dict for {candidate parameters} $lo_candidates {
+        if {[lo::rest $parameters] ne $rest} {error "lo candidate $candidate rests [lo::rest $parameters], not $rest"}
+    }
+}
+
 proc sizing::simulate_lo {folder derived} {
+    sizing::lo_check_rest
     set records [sizing::simulate_lo_corners $folder $derived]
     set lo [sizing::derive_lo $derived $records 0]
     lappend records {*}[sizing::simulate_lo_screened $folder $derived [dict get $lo screened]]
@@ -173,6 +185,7 @@ proc sizing::mean_sigma {values what} {
 # figures of every combination from the records; complete says whether the
 # screened combinations must have their samples and mixer runs
 proc sizing::derive_lo {derived records {complete 1}} {
+    sizing::lo_check_rest
     variable lo_candidates
     variable lo_samples
     variable lo_screen
@@ -335,6 +348,7 @@ proc sizing::chosen_lo {lo} {
 }
 
 proc sizing::report_lo {derived lo pick} {
+    variable rest
     variable lo_candidates
     variable lo_settle
     variable lo_sample_settle
@@ -347,7 +361,7 @@ proc sizing::report_lo {derived lo pick} {
     set out {}
 
     lappend out "## LO path" ""
-    lappend out "Four equal inverter chains buffer the four 50% inputs, and four equal pulse gates form the 25% phases from them, each from the two 50% phases that bound its pulse. Each pulse gate takes the input whose edge starts its pulse on the device next to its output (the top of a NAND2's nmos stack, the bottom of a NOR2's pmos stack) and the input that ends it on the device below, so that all four phases see the same stack. The start input's pull-up in a NAND2 (pull-down in a NOR2) only holds the output, because the end input has already turned the output over by the time the start input leaves, so it is drawn at the small hold width and loads its chain less. The chains invert once more than the gates need, so all four pulse outputs rest high while all four inputs are low: three stages before a NAND2 and inverter, four before a NOR2. The earlier gate-stress runs read a lower gate voltage from a high rest than from a low one."
+    lappend out "Four equal inverter chains buffer the four 50% inputs, and four equal pulse gates form the 25% phases from them, each from the two 50% phases that bound its pulse. Each pulse gate takes the input whose edge starts its pulse on the device next to its output (the top of a NAND2's nmos stack, the bottom of a NOR2's pmos stack) and the input that ends it on the device below, so that all four phases see the same stack. The start input's pull-up in a NAND2 (pull-down in a NOR2) only holds the output, because the end input has already turned the output over by the time the start input leaves, so it is drawn at the small hold width and loads its chain less. The number of chain stages sets the state in which the four pulse outputs rest while all four inputs are low, and every candidate rests $rest, the state that the VB network section chooses: [expr {$rest eq "low" ? {two stages before a NAND2 and inverter, three before a NOR2} : {three stages before a NAND2 and inverter, four before a NOR2}}]. Each chain ends in the same last stage as the three-stage chain of the earlier LO step, which rested high."
     lappend out ""
     lappend out "| Phase | Pulse | Input that starts it | Input that ends it |"
     lappend out "|---|---|---|---|"
@@ -430,7 +444,7 @@ proc sizing::report_lo {derived lo pick} {
     # the next lever for each figure the chosen combination does not hold
     set levers {
         iip3_dbm {IIP3 through the LO path falls furthest at ss_cold and ss_hot, where the supply is 1.08 V and no candidate under 3 mA brings its pulses near VDD (the pulse peak columns above). The leading edge of each pulse runs through the NAND2's series nmos and the inverter's pmos, and the slow corners shorten it most. The next lever is a stronger leading edge at equal charge, the NAND2 skewed towards its nmos stack and the inverter towards its pmos with the duty centred again in the chain, before the switch width or k is raised.}
-        phase_3sigma {The phase spread under mismatch comes mostly from the chains' first two stages (the spread table below), and the first stage is held at the 10 fF input bound. The next lever is fewer stages ahead of the pulse gates, two with the gates resting low, which the VB network study on LO start must then accept.}
+        phase_3sigma {The phase spread under mismatch comes mostly from the chains' first stage (the spread table below), which is held at the 10 fF input bound, and with the gates resting low the chains already have the fewest stages that give the pulse gates their inputs. The next lever is a larger first stage, with a larger input capacitance than the 10 fF bound allows for the LO inputs.}
         idd_ma {The LO path's own switched charge is about three times that of the coupled gates (the part table below), so the current is set by the chains, pulse gates and inverters, and the next lever is their charge at equal edge rate.}
         duty_margin {The duty moves with the balance of the pulse's leading and trailing edges, and the next lever is the chain's pmos to nmos ratio.}
         phase_deg {The phase error at the corners comes from the stacks, and the next lever is their order.}

@@ -5,6 +5,8 @@ source [file join $sizing_folder device.tcl]
 source [file join $sizing_folder stress.tcl]
 source [file join $sizing_folder choose.tcl]
 source [file join $sizing_folder lo_step.tcl]
+source [file join $sizing_folder dcblock.tcl]
+source [file join $sizing_folder vb_step.tcl]
 source [file join [file dirname $sizing_folder] benches study ideal_exact.tcl]
 
 namespace eval sizing {
@@ -22,8 +24,9 @@ namespace eval sizing {
         divider {vbform 3 rw 0.5u rl 400u tap 0.667}
     }
 
-    # passives held from the study core, and the gate bias time constant rb (cc + cg)
-    variable fixed {cdc 5p rif 20k cvb 1p}
+    # passives held from the study core, and the gate bias time constant rb (cc + cg);
+    # rdc is the series resistance of cmim_array_dc at 2.4 GHz (docs/passives.md)
+    variable fixed {cdc 5p rdc 3.75 rif 20k cvb 1p}
     variable tau 4e-9
 
     variable vcm 0.6
@@ -40,6 +43,10 @@ namespace eval sizing {
     # settling in lo periods: from the settled start, and from rest
     variable settle_steady 24
     variable settle_start 48
+
+    # state of the pulse outputs while the lo inputs are all low, which the
+    # lo candidates must share (chosen on lo start, docs/sizing.md)
+    variable rest low
 }
 
 proc sizing::si {text} {
@@ -176,14 +183,12 @@ proc sizing::simulate {folder} {
                         lappend posts [list $point $corner gain] $base.gain [list $point $corner iip3] $base.iip3
                     } else {
                         set steady [dict merge $start [list settle $settle_steady]]
-                        set high [dict merge $start [list start 1 rest 1 settle $settle_start]]
                         lappend runs $base.steady [stress::deck study_core $corner $core $steady]
-                        lappend runs $base.start_high [stress::deck study_core $corner $core $high]
-                        lappend posts [list $point $corner steady] $base.steady [list $point $corner start_high] $base.start_high
-                        if {$corner eq "ff_cold"} {
-                            set low [dict merge $start [list start 1 rest 0 settle $settle_start]]
-                            lappend runs $base.start_low [stress::deck study_core $corner $core $low]
-                            lappend posts [list $point $corner start_low] $base.start_low
+                        lappend posts [list $point $corner steady] $base.steady
+                        foreach mode {start_high start_low} level {1 0} {
+                            set from_rest [dict merge $start [list start 1 rest $level settle $settle_start]]
+                            lappend runs $base.$mode [stress::deck study_core $corner $core $from_rest]
+                            lappend posts [list $point $corner $mode] $base.$mode
                         }
                     }
                 }
@@ -199,12 +204,7 @@ proc sizing::simulate {folder} {
                 set figures [bench::figures $output]
             }
             default {
-                if {[catch {stress::read $run} parsed]} {error "$run: $parsed"}
-                set figures [dict remove $parsed switch gate ended]
-                set peaks [lmap {gate levels} [dict get $parsed gate] {lindex $levels 0}]
-                set lows [lmap {gate levels} [dict get $parsed gate] {lindex $levels 1}]
-                dict set figures gate_peak_v [tcl::mathfunc::max {*}$peaks]
-                dict set figures gate_low_v [tcl::mathfunc::min {*}$lows]
+                set figures [stress::summary $run]
             }
         }
         lappend records [list point $key $figures]
@@ -259,7 +259,7 @@ proc sizing::read_records {path} {
         if {[string trim $line] eq "" || [string match #* $line]} continue
         if {[catch {llength $line} count] || $count != 3} {error "$path line $index does not read as a record"}
         lassign $line kind key figures
-        if {$kind ni {device vb point chosen ideal lo lo_sample lo_mixer lo_check}} {error "$path line $index: unknown record $kind"}
+        if {$kind ni {device vb point chosen ideal lo lo_sample lo_mixer lo_check dcblock vb_mos vb_start vb_stress}} {error "$path line $index: unknown record $kind"}
         if {[catch {dict size $figures}]} {error "$path line $index: figures do not read"}
         lappend records [list $kind $key $figures]
     }
@@ -286,6 +286,7 @@ proc sizing::derive {records} {
     variable lo_vdd
     variable flo
     variable vcm
+    variable rest
 
     set device {}
     set vb {}
@@ -335,9 +336,7 @@ proc sizing::derive {records} {
                 }
 
                 foreach corner $stress_corners {
-                    set modes {steady start_high}
-                    if {$corner eq "ff_cold"} {lappend modes start_low}
-                    foreach mode $modes {
+                    foreach mode {steady start_high start_low} {
                         if {![dict exists $runs $name $corner $mode vgs_max_v]} {
                             error "$name: the $mode gate run at $corner gave no vgs_max_v"
                         }
@@ -375,7 +374,7 @@ proc sizing::derive {records} {
                 dict set point figures [dict create \
                     gain_db [tcl::mathfunc::min {*}[dict values [dict get $point gain]]] \
                     iip3_dbm [tcl::mathfunc::min {*}[dict values [dict get $point iip3]]] \
-                    vgs_max_v [tcl::mathfunc::max {*}[concat {*}[lmap {corner modes} [dict get $point stress] {dict values [dict remove $modes start_low]}]]] \
+                    vgs_max_v [tcl::mathfunc::max {*}[lmap {corner modes} [dict get $point stress] {expr {max([dict get $modes steady], [dict get $modes start_$rest])}}]] \
                     off_margin_v [expr {[dict get $point vth_v] - $off}] \
                     lo_est_ma [expr {1e3 * ($overhead * $switched + $bias_current)}]]
                 dict set points $name $point
@@ -421,6 +420,10 @@ proc sizing::sizes_spice {derived pick} {
         if {[dict exists $core $name]} {lappend network "mixer_vb_$name=[dict get $core $name]"}
     }
     lappend lines ".param [join $network]"
+    if {[dict exists $core cvbform] && [dict get $core cvbform] == 1} {
+        lappend lines "* vb decoupling as an sg13_lv_nmos, gate on vb, drain, source and body on vss"
+        lappend lines ".param mixer_cvb_form=1 mixer_cvb_w=[dict get $core cvbw] mixer_cvb_l=[dict get $core cvbl] mixer_cvb_ng=[dict get $core cvbng]"
+    }
     set path {}
     dict for {name value} $lo {
         if {$name ne "logic"} {lappend path "mixer_lo_$name=$value"}
@@ -460,6 +463,15 @@ proc sizing::sizes_tcl {derived pick} {
     foreach name {ngd tap} {
         if {[dict exists $core $name]} {lappend lines "    variable vb_$name [dict get $core $name]"}
     }
+    if {[dict exists $core cvbform] && [dict get $core cvbform] == 1} {
+        lappend lines "" "    # vb decoupling as an nmos with its gate on vb, width and length in um" \
+            "    variable cvb_form mos" \
+            "    variable cvb_w [format %.4g [expr {[sizing::si [dict get $core cvbw]] * 1e6}]]" \
+            "    variable cvb_l [format %.4g [expr {[sizing::si [dict get $core cvbl]] * 1e6}]]" \
+            "    variable cvb_ng [dict get $core cvbng]"
+    } else {
+        lappend lines "" "    # vb decoupling as a cap_cmim array" "    variable cvb_form mim"
+    }
     lappend lines "" "    # lo path, widths in um, fingers of at most lo_finger um"
     dict for {name value} $lo {lappend lines "    variable lo_$name $value"}
     lappend lines "    variable lo_finger $::lo::finger"
@@ -469,7 +481,7 @@ proc sizing::sizes_tcl {derived pick} {
 
 proc sizing::f {format value} {format $format $value}
 
-proc sizing::report {derived lo pick} {
+proc sizing::report {derived lo pick sized} {
     variable command
     variable results_file
     variable nf
@@ -481,6 +493,7 @@ proc sizing::report {derived lo pick} {
     variable tau
     variable settle_steady
     variable settle_start
+    variable rest
     set points [dict get $derived points]
     set device [dict get $derived device]
     set vb [dict get $derived vb]
@@ -492,14 +505,14 @@ proc sizing::report {derived lo pick} {
     set first [sizing::chosen_point $derived]
 
     set out {}
-    lappend out "# Sizing of the mixer switches, their gate drive and the LO path" ""
+    lappend out "# Sizing of the mixer switches, their gate drive, the LO path, the DC block and the VB network" ""
     set verdict [expr {[dict get $pick holds]
         ? "Together they hold every limit with the margin that the table at the end asks for."
         : "No combination of switch point and LO path holds every limit with its margin, and this is the best one found. Its least margin is on [dict get $pick least] ([sizing::f %.2f [dict get $pick score]] of the margin it must keep)."}]
     set bias [lmap corner $all_corners {dict get $point vb $corner}]
-    lappend out "The chosen point ($id) has switches of [sizing::f %.3g $switch_um] um, each two units of [sizing::f %.3g [expr {$switch_um / 2}]] um in $nf fingers at 0.13 um, coupling caps of [sizing::f %.0f [expr {[dict get $core cc] * 1e15}]] fF for a coupling ratio k of $k, gate bias resistors of [sizing::f %.3g [expr {[dict get $core rb] / 1e3}]] kohm, and VB from the [dict get $point network] network, which gives [sizing::f %.3f [tcl::mathfunc::min {*}$bias]] to [sizing::f %.3f [tcl::mathfunc::max {*}$bias]] V over the corners. Its LO path is the candidate $candidate of the section on the LO path. $verdict"
+    lappend out "The chosen point ($id) has switches of [sizing::f %.3g $switch_um] um, each two units of [sizing::f %.3g [expr {$switch_um / 2}]] um in $nf fingers at 0.13 um, coupling caps of [sizing::f %.0f [expr {[dict get $core cc] * 1e15}]] fF for a coupling ratio k of $k, gate bias resistors of [sizing::f %.3g [expr {[dict get $core rb] / 1e3}]] kohm, and VB from the [dict get $point network] network, which gives [sizing::f %.3f [tcl::mathfunc::min {*}$bias]] to [sizing::f %.3f [tcl::mathfunc::max {*}$bias]] V over the corners. Its LO path is the candidate $candidate of the section on the LO path, whose pulse gates rest $rest. The DC-block caps are [sizing::f %.3g [expr {1e12 * [sizing::si [dict get $sized core cdc]]}]] pF and the VB network is [dict get $sized variant] of the section on VB at LO start. $verdict"
     lappend out ""
-    lappend out "The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose [dict get $first id], on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `$command` made the sweep's runs and `tclsh sizing/size_iq_mixer.tcl --lo` the LO path step's on the recorded sweep. Both record every run's figures in $results_file, and `tclsh sizing/size_iq_mixer.tcl --from $results_file` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record."
+    lappend out "The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose [dict get $first id], on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `$command` runs every step: the sweep, the LO path step, the checks of the chosen combination, and the DC-block and VB network steps at the chosen point, and `--lo`, `--checks` or `--network` runs a step again on the recorded sweep. Each records every run's figures in $results_file, and `tclsh sizing/size_iq_mixer.tcl --from $results_file` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record."
     lappend out ""
 
     # switch device
@@ -575,13 +588,17 @@ proc sizing::report {derived lo pick} {
 
     # gate stress
     lappend out "## Gate voltage with the largest RF input" ""
-    lappend out "Each figure is the largest gate-to-source or gate-to-drain voltage of any of the eight switches with a +2.68 dBm tone at 2.44 GHz from the 100 ohm source, read over a whole 25 ns beat of RF and LO. The steady runs start from the settled gate levels and read the beat after $settle_steady LO periods. The start runs hold the pulse outputs at rest, high or low, for one LO period with every gate at VB, then run the LO for $settle_start periods and a beat, and read the whole run. The limit is 1.65 V, taken on the worse of steady and start with the pulse gates resting high."
+    lappend out "Each figure is the largest gate-to-source or gate-to-drain voltage of any of the eight switches with a +2.68 dBm tone at 2.44 GHz from the 100 ohm source, read over a whole 25 ns beat of RF and LO. The steady runs start from the settled gate levels and read the beat after $settle_steady LO periods. The start runs hold the pulse outputs at rest, high or low, for one LO period with every gate at VB, then run the LO for $settle_start periods and a beat, and read the whole run. The limit is 1.65 V, taken on the worse of steady and start from the rest state of the pulse gates, which rest $rest (the VB network section gives the reason)."
     lappend out ""
-    lappend out "| Point | ff_cold steady | ff_cold start, rest high | ff_cold start, rest low | ff_hot steady | ff_hot start, rest high |"
-    lappend out "|---|---|---|---|---|---|"
+    lappend out "| Point | ff_cold steady | ff_cold start, rest high | ff_cold start, rest low | ff_hot steady | ff_hot start, rest high | ff_hot start, rest low |"
+    lappend out "|---|---|---|---|---|---|---|"
     dict for {name row} $points {
         set stress [dict get $row stress]
-        lappend out "| $name | [sizing::f %.3f [dict get $stress ff_cold steady]] | [sizing::f %.3f [dict get $stress ff_cold start_high]] | [sizing::f %.3f [dict get $stress ff_cold start_low]] | [sizing::f %.3f [dict get $stress ff_hot steady]] | [sizing::f %.3f [dict get $stress ff_hot start_high]] |"
+        set cells {}
+        foreach corner {ff_cold ff_hot} {
+            foreach mode {steady start_high start_low} {lappend cells [sizing::f %.3f [dict get $stress $corner $mode]]}
+        }
+        lappend out "| $name | [join $cells { | }] |"
     }
     lappend out ""
 
@@ -613,12 +630,15 @@ proc sizing::report {derived lo pick} {
     lappend out ""
 
     lappend out {*}[sizing::report_lo $derived $lo $pick]
+    lappend out {*}[sizing::report_dcblock [dict get $sized dcblock]]
+    lappend out {*}[sizing::report_vb [dict get $sized vb]]
+    lappend out {*}[sizing::report_rest $sized]
 
     lappend out "## Chosen point and LO path" ""
     lappend out "The chosen combination is the screened one whose least margin is greatest, each margin counted in units of the margin it must keep. On a tie the smaller supply current wins."
     lappend out ""
     set stress [dict get $point stress]
-    lappend out "The pulse gates of the LO path rest high. At ff_cold the chosen point reads [sizing::f %.3f [dict get $stress ff_cold steady]] V steady, [sizing::f %.3f [dict get $stress ff_cold start_high]] V from a start at a high rest and [sizing::f %.3f [dict get $stress ff_cold start_low]] V from a start at a low rest, all with ideal pulses."
+    lappend out "The pulse gates of the LO path rest $rest. At ff_cold the chosen point reads [sizing::f %.3f [dict get $stress ff_cold steady]] V steady, [sizing::f %.3f [dict get $stress ff_cold start_high]] V from a start at a high rest and [sizing::f %.3f [dict get $stress ff_cold start_low]] V from a start at a low rest, and at ff_hot [sizing::f %.3f [dict get $stress ff_hot steady]], [sizing::f %.3f [dict get $stress ff_hot start_high]] and [sizing::f %.3f [dict get $stress ff_hot start_low]] V, all with ideal pulses."
     lappend out ""
     lappend out "| Figure | Value | Limit | Margin | Margin to keep |"
     lappend out "|---|---|---|---|---|"
@@ -641,7 +661,45 @@ proc sizing::report {derived lo pick} {
         lappend out "| [dict get $descriptions $name] | [sizing::f %.3f $value] [dict get $row unit] | $sign [dict get $row limit] [dict get $row unit] | [sizing::f %.3f $margin] [dict get $row unit] | [dict get $row margin] [dict get $row unit] |"
     }
     lappend out ""
+    set final [dict get $sized core]
+    set cdc [sizing::si [dict get $final cdc]]
+    set parts [dict get $sized vb variants $rest [dict get $sized variant] parts]
+    set dcblock_area [expr {2 * 2 * 1e15 * $cdc / 1.5}]
+    lappend out "The sizes carry a DC-block cap of [sizing::f %.3g [expr {1e12 * $cdc}]] pF and the VB network [dict get $sized variant]: a feed of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final rl]]}]] um, a diode of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final wd]]}]] um in [dict get $final ngd] fingers and Cvb of [sizing::f %.3g [expr {1e12 * [sizing::si [dict get $final cvb]]}]] pF. The two DC-block caps take about [sizing::f %.0f $dcblock_area] um2 at twice their plate area at 1.5 fF/um2, and the VB network about [sizing::f %.0f [dict get $parts total]] um2 on the bases of the VB section. The block's estimate is in docs/area.md."
+    lappend out ""
     return [join $out \n]
+}
+
+# the rest state's choice and its reason
+proc sizing::report_rest {network} {
+    variable rest
+    set states [dict get $network states states]
+    set out {}
+    lappend out "## Rest state of the pulse gates" ""
+    lappend out "Of the two rest states, the one chosen has a VB network that holds both bounds on LO start and keeps the gate voltage from start at or under 1.60 V, 1.65 V less the 0.05 V kept, and of those the smaller area."
+    lappend out ""
+    lappend out "| Rest | VB network | Area (um2) | Largest gate voltage, steady and from start (V) | Holds |"
+    lappend out "|---|---|---|---|---|"
+    dict for {state row} $states {
+        if {[dict get $row variant] eq ""} {
+            lappend out "| $state | none holds the bounds | | | no |"
+            continue
+        }
+        lappend out "| $state | [dict get $row variant] | [sizing::f %.0f [dict get $row area]] | [sizing::f %.3f [dict get $row vgs_max_v]] | [expr {[dict get $row holds] ? "yes" : "no"}] |"
+    }
+    lappend out ""
+    set other [expr {$rest eq "low" ? "high" : "low"}]
+    set chosen [dict get $states $rest]
+    if {![dict exists $states $other] || [dict get $states $other variant] eq ""} {
+        set reason "no network of the sweep holds the bounds with a $other rest"
+    } elseif {![dict get $states $other holds]} {
+        set reason "the $other rest's network lets the gate voltage reach [sizing::f %.3f [dict get $states $other vgs_max_v]] V"
+    } else {
+        set reason "its network takes [sizing::f %.0f [dict get $chosen area]] um2 against [sizing::f %.0f [dict get $states $other area]] um2 for a $other rest"
+    }
+    lappend out "The pulse gates rest $rest, because $reason. The core's sizes carry the $rest rest's network, [dict get $network variant], and the DC-block cap of the DC-block section."
+    lappend out ""
+    return $out
 }
 
 proc sizing::write_file {path text} {
@@ -665,11 +723,90 @@ proc sizing::outputs {records out} {
             error "the $kind run at $corner is of $recorded, but the study chooses $point_name"
         }
     }
-    set report [sizing::report $derived $lo $pick]
+    set network [sizing::derive_network $derived $records $pick]
+    set report [sizing::report $derived $lo $pick $network]
+    dict set derived points $point_name core [dict get $network core]
     sizing::write_file [file join $out mixer sizes.tcl] [sizing::sizes_tcl $derived $pick]
     sizing::write_file [file join $out mixer sizes.spice] [sizing::sizes_spice $derived $pick]
     sizing::write_file [file join $out docs sizing.md] $report\n
     return $report
+}
+
+# the chosen point as the network steps take it
+proc sizing::network_point {derived pick} {
+    set name [lindex [split [dict get $pick id] /] 0]
+    dict merge [dict get $derived points $name] [list name $name]
+}
+
+# the rest state: of each state's chosen vb network, the one that also holds
+# the gate voltage from start with its margin, and of those the smaller area
+proc sizing::choose_rest {vb} {
+    variable stress_corners
+    set stress [dict get $vb stress]
+    set states {}
+    dict for {state variant} [dict get $vb choice] {
+        if {$variant eq ""} {
+            dict set states $state [dict create variant "" holds 0]
+            continue
+        }
+        set worst {}
+        foreach corner $stress_corners {
+            foreach mode {steady start} {
+                if {![dict exists $stress $state $variant $corner $mode vgs_max_v]} {
+                    error "rest $state, $variant: no $mode gate run at $corner"
+                }
+                set value [choose::number "rest $state $mode vgs_max_v" [dict get $stress $state $variant $corner $mode vgs_max_v]]
+                if {$worst eq "" || $value > $worst} {set worst $value}
+            }
+        }
+        set area [dict get $vb variants $state $variant area]
+        set holds [expr {[choose::score vgs_max_v $worst] >= 1}]
+        dict set states $state [dict create variant $variant area $area vgs_max_v $worst holds $holds]
+    }
+    set best ""
+    foreach state [lsort [dict keys $states]] {
+        set row [dict get $states $state]
+        if {![dict get $row holds]} continue
+        if {$best eq "" || [dict get $row area] < [dict get $states $best area]} {set best $state}
+    }
+    if {$best eq ""} {error "no rest state has a vb network that holds its bounds and the gate voltage from start"}
+    dict create rest $best states $states
+}
+
+# dc-block cap, vb network and rest state of the chosen point, and the core
+# that the sizes carry
+proc sizing::derive_network {derived records pick} {
+    variable rest
+    set point [sizing::network_point $derived $pick]
+    set dcblock [sizing::derive_dcblock $records $point]
+    set cdc [dict get $dcblock chosen]
+    if {$cdc eq ""} {error "no DC-block cap keeps the gain and the margins"}
+    set vb [sizing::derive_vb $records $point]
+    set states [sizing::choose_rest $vb]
+    set chosen [dict get $states rest]
+    if {$chosen ne $rest} {
+        error "the vb step chooses a $chosen rest, but the lo candidates rest $rest; set sizing::rest and the candidates' stages, then run --lo again"
+    }
+    set variant [dict get $states states $chosen variant]
+    set core [sizing::vb_core $point $variant [dict get $vb mos]]
+    dict set core cdc $cdc
+    dict create point $point dcblock $dcblock vb $vb states $states variant $variant core $core
+}
+
+# the dc-block and vb network steps at the chosen point: the dc-block sweep,
+# the lo start of every vb network variant, and the gate voltage from start
+# with each rest state's choice
+proc sizing::simulate_network {folder derived pick} {
+    variable rest
+    set point [sizing::network_point $derived $pick]
+    set records [sizing::simulate_dcblock [file join $folder dcblock] $point $rest]
+    lappend records {*}[sizing::simulate_vb [file join $folder vb] $point]
+    set choice [dict get [sizing::derive_vb $records $point] choice]
+    dict for {state variant} $choice {
+        if {$variant eq ""} continue
+        lappend records {*}[sizing::simulate_vb_stress [file join $folder vb] $point $variant $state]
+    }
+    return $records
 }
 
 proc sizing::main {arguments} {
@@ -687,11 +824,8 @@ proc sizing::main {arguments} {
                 set arguments [lassign $arguments from]
                 set simulate none
             }
-            --lo {
-                set step lo
-            }
-            --checks {
-                set step checks
+            --lo - --checks - --network {
+                set step [string range $option 2 end]
             }
             --out {
                 if {![llength $arguments]} {error "--out needs a folder"}
@@ -702,26 +836,45 @@ proc sizing::main {arguments} {
     }
     if {$step ne "all"} {set simulate $step}
     set folder [file join $root build sizing]
+
+    # a step again on the record drops its own records and those of the steps after it
+    set network {dcblock vb_mos vb_start vb_stress}
+    set dropped [dict create \
+        lo [list lo lo_sample lo_mixer lo_check chosen ideal {*}$network] \
+        checks {lo_check chosen ideal} \
+        network $network]
     switch -- $simulate {
         all {
             set records [sizing::simulate $folder]
         }
-        lo - checks {
-            # the lo step, or only the chosen runs and cross-checks, again on the record
-            set dropped [dict get {lo {lo lo_sample lo_mixer lo_check chosen ideal} checks {lo_check chosen ideal}} $simulate]
+        lo - checks - network {
             set records {}
             foreach record [sizing::read_records $from] {
-                if {[lindex $record 0] ni $dropped} {lappend records $record}
+                if {[lindex $record 0] ni [dict get $dropped $simulate]} {lappend records $record}
             }
         }
     }
     if {$simulate ne "none"} {
+        # each step's records are kept as they come, so a later step that stops
+        # can be run again on them with --checks or --network and --from
+        set partial [file join $folder partial.txt]
+        file mkdir $folder
+        sizing::write_records $partial $records
         set derived [sizing::derive $records]
-        if {$simulate ne "checks"} {lappend records {*}[sizing::simulate_lo $folder $derived]}
+        if {$simulate in {all lo}} {
+            lappend records {*}[sizing::simulate_lo $folder $derived]
+            sizing::write_records $partial $records
+        }
         set pick [sizing::chosen_lo [sizing::derive_lo $derived $records]]
-        set point_name [lindex [split [dict get $pick id] /] 0]
-        lappend records {*}[sizing::simulate_chosen $folder $derived $point_name]
-        lappend records {*}[sizing::simulate_lo_checks $folder $derived $pick]
+        if {$simulate in {all lo checks}} {
+            set point_name [lindex [split [dict get $pick id] /] 0]
+            lappend records {*}[sizing::simulate_chosen $folder $derived $point_name]
+            lappend records {*}[sizing::simulate_lo_checks $folder $derived $pick]
+            sizing::write_records $partial $records
+        }
+        if {$simulate in {all lo network}} {
+            lappend records {*}[sizing::simulate_network $folder $derived $pick]
+        }
         sizing::write_records $from $records
     }
     puts [sizing::outputs [sizing::read_records $from] $out]

@@ -88,6 +88,16 @@ proc stress::read {folder} {
     stress::parse [mixer::read_log [file join $folder run.log]]
 }
 
+# the figures of a run as the sizing study records them: the printed ones,
+# and the highest and lowest gate of the four
+proc stress::summary {folder} {
+    if {[catch {stress::read $folder} parsed]} {error "$folder: $parsed"}
+    set figures [dict remove $parsed switch gate ended]
+    dict set figures gate_peak_v [tcl::mathfunc::max {*}[lmap {gate levels} [dict get $parsed gate] {lindex $levels 0}]]
+    dict set figures gate_low_v [tcl::mathfunc::min {*}[lmap {gate levels} [dict get $parsed gate] {lindex $levels 1}]]
+    return $figures
+}
+
 # runs {folder deck ...} on the pool and returns the parsed result of each folder
 proc stress::run {runs {workers {}}} {
     bench::simulate_all $runs $workers

@@ -1,9 +1,9 @@
 source [file join $::root benches post mixer.tcl]
 
 set post_cases [file join $::root tests cases post]
-set post_scratch [file join $::root build post_test]
+set post_folder [scratch post_test]
+set post_scratch [file join $post_folder run]
 set post_figures {gain cg_db iip3 iip3_dbm}
-file delete -force $post_scratch
 
 # exit status and output of a post script run from the repository root
 proc post_exec {script} {
@@ -135,3 +135,5 @@ foreach script {gain iip3} {
         post_failed $script [post_exec $script]
     } -result "$figure: SIGNOFF_DIR is not set"
 }
+
+file delete -force $post_folder

@@ -1,4 +1,5 @@
 set generators {switch_quad rppd_array cmim_array}
+set generator_scratch [scratch generator_test]
 
 # case lines of one generator, and the lines that do not parse
 proc read_cases {path} {
@@ -140,7 +141,7 @@ test generator-check-garbled-line {a case line that does not parse fails} -body 
 } -match glob -result "unparsed case lines: *"
 
 test generator-check-garbled-file {read_cases sorts out lines that do not parse} -setup {
-    set handle [file tempfile path generator_parameters.txt]
+    set handle [file tempfile path [file join $generator_scratch generator_parameters.txt]]
     puts $handle "# case expect named arguments\nwide drawn -\nshort drawn\nbrace refused w w \{0.1"
     close $handle
 } -body {
@@ -204,3 +205,5 @@ test generator-check-extent {a drawn case whose extent differs from the case it 
         [case_verdict rppd_array {ten drawn wrong} $results] \
         [case_verdict rppd_array {ten drawn absent} $results]
 } -result {{extent -1 -1 1 1, but ten gave drawn -2 -1 2 1} {extent -2 -1 2 1, but eight gave drawn -1 -1 1 1} {extent -2 -1 2 1, but wrong gave refused rppd_array: w} {no result for absent}}
+
+file delete -force $generator_scratch

@@ -2,7 +2,7 @@ source [file join $::root sizing size_iq_mixer.tcl]
 source [file join $::root sizing lo.tcl]
 
 set lo_cases [file join $::root tests cases sizing lo]
-set lo_scratch [file join $::root build lo_test_[pid]]
+set lo_scratch [scratch lo_test]
 
 proc lo_case {name} {
     set handle [open [file join $::lo_cases $name]]
@@ -287,3 +287,5 @@ test lo-real-duty-agree {duty by mean and by crossings agree within one point on
     }
     join $errors \n
 } -result {}
+
+file delete -force $lo_scratch

@@ -1,11 +1,10 @@
 source [file join $::root sizing lo_charge.tcl]
 
 set charge_cases [file join $::root tests cases sizing lo_charge]
-set charge_scratch [file join $::root build lo_charge_test_[pid]]
-file delete -force $charge_scratch
+set charge_scratch [scratch lo_charge_test]
 
 set charge_candidate {logic nand2_inv stages 3 first 1.5 taper 1.73 ratio 2 gate_n 6 gate_p 8 final_n 8 final_p 12}
-set charge_core {w 10u nf 8 cc 1.211e-13 rb 2.312e+04 cdc 5p rif 20k cvb 1p vbform 1 rw 0.5u rl 200u wd 100u ngd 20}
+set charge_core {w 10u nf 8 cc 1.211e-13 rb 2.312e+04 cdc 5p rdc 3.75 rif 20k cvb 1p vbform 1 rw 0.5u rl 200u wd 100u ngd 20}
 
 proc charge_case {name} {
     set handle [open [file join $::charge_cases $name]]
@@ -230,5 +229,4 @@ test lo_charge-nor2-run {the charge run of a nor2 candidate reads every figure, 
     list [dict size $measured] [dict get $estimate parts_ma final] [expr {[dict get $estimate parts_ma pulse] > 0}]
 } -result {19 0.0 1}
 
-# the scratch runs stay only when a test of this file failed
-if {![llength [lsearch -all -glob $::failed lo_charge-*]]} {file delete -force $charge_scratch}
+file delete -force $charge_scratch

@@ -2,7 +2,7 @@ source [file join $::root sizing size_iq_mixer.tcl]
 source [file join $::root sizing lo_spread.tcl]
 
 set spread_cases [file join $::root tests cases sizing lo_spread]
-set spread_scratch [file join $::root build lo_spread_test_[pid]]
+set spread_scratch [scratch lo_spread_test]
 
 proc spread_close {got want} {
     expr {abs($got - $want) <= 1e-9 * abs($want) ? "" : "$got against $want"}
@@ -276,3 +276,5 @@ test lo-spread-compare-ngspice {12 mismatch samples of the chain delay lie withi
     set ratios [lo_spread::compare [spread_result sampled] $hand]
     dict size $ratios
 } -result 2
+
+file delete -force $spread_scratch

@@ -1,6 +1,6 @@
 source [file join $::root benches study bench.tcl]
 
-set bench_scratch [file join $::root build bench_test]
+set bench_scratch [scratch bench_test]
 set level [bench::study_level]
 set bench_runs [bench::study_runs]
 
@@ -131,3 +131,5 @@ test bench-floor {im3 of the linear switch core lies at least 30 dB under the tr
     }
     join $errors \n
 } -result {}
+
+file delete -force $bench_scratch

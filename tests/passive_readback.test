@@ -3,6 +3,7 @@ source [file join $::root cells library.tcl]
 source [file join $::root cells rppd_array.tcl]
 source [file join $::root cells cmim_array.tcl]
 set passive_checker [file join $::root tests passive_readback.py]
+set passive_scratch [scratch passive_readback_test]
 
 # run the checker and return its exit code and output
 proc passive_readback {args} {
@@ -28,8 +29,7 @@ dict for {cell call} $shelf::library {
 }
 
 # damaged copies of rppd_array, cmim_array and cmim_array_cc
-set passive_folder [file join [tcltest::temporaryDirectory] passive_mutants]
-file delete -force $passive_folder
+set passive_folder [file join $passive_scratch passive_mutants]
 exec $::python -B [file join $::root tests passive_mutants.py] [file join $::root build gds] $passive_folder
 
 foreach {mutant status says} {
@@ -130,3 +130,5 @@ test passive-readback-garbled-counts {counts that are not whole numbers cannot p
          [lindex [passive_readback cmim [file join $::root build gds cmim_array.gds] 2 2] 0] \
          [lindex [passive_readback quad [file join $::root build gds cmim_array.gds] 2 2 2] 0]
 } -result {2 2 2}
+
+file delete -force $passive_scratch

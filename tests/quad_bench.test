@@ -1,8 +1,7 @@
 source [file join $::root benches quad characterise.tcl]
 
 set quad_cases [file join $::root tests cases]
-set quad_scratch [file join $::root build quad_test]
-file delete -force $quad_scratch
+set quad_scratch [scratch quad_test]
 
 proc quad_test_run {name deck} {
     quad::parse [quad::simulate [file join $::quad_scratch $name] $deck]
@@ -146,3 +145,5 @@ foreach {name ron_a ron_b failing} {
         llength [mismatch_case $ron_a $ron_b]
     } -result $failing
 }
+
+file delete -force $quad_scratch

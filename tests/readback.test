@@ -2,6 +2,7 @@ namespace eval shelf {}
 source [file join $::root cells library.tcl]
 source [file join $::root cells switch_quad.tcl]
 set checker [file join $::root tests quad_readback.py]
+set readback_scratch [scratch readback_test]
 
 # run the checker and return its exit code and output
 proc readback {path fingers dummies} {
@@ -23,8 +24,7 @@ dict for {cell call} $shelf::library {
 }
 
 # damaged copies of the default cell
-set folder [file join [tcltest::temporaryDirectory] quad_mutants]
-file delete -force $folder
+set folder [file join $readback_scratch quad_mutants]
 exec $::python [file join $::root tests quad_mutants.py] [file join $::root build gds switch_quad.gds] $folder
 
 foreach {mutant status says} {
@@ -53,3 +53,5 @@ test readback-missing-file {a missing GDS cannot pass} -body {
 test readback-garbled-file {a garbled GDS cannot pass} -body {
     lindex [readback [file join $::root tests cases garbled.gds] 4 2] 0
 } -result 2
+
+file delete -force $readback_scratch

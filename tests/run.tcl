@@ -24,11 +24,29 @@ proc magic_script {script} {
     exec magic -dnull -noconsole -rcfile $::magicrc << "$script\nquit -noprompt\n" 2>@1
 }
 
+# a fresh folder build/NAME.XXXXXX for one test run
+proc scratch {name} {
+    set build [file join $::root build]
+    file mkdir $build
+    if {[catch {exec mktemp -d [file join $build $name.XXXXXX]} folder]} {
+        error "no scratch folder $name under $build: $folder"
+    }
+    lappend ::scratch_made $folder
+    return $folder
+}
+
 set files [lsort [glob -directory [file join $::root tests] *.test]]
 if {[llength $names]} {set files [lmap name $names {file join $::root tests $name.test}]}
 foreach file $files {
     puts "== [file tail $file]"
-    source $file
+    set ::scratch_made {}
+
+    # a file that stops on an error still leaves no scratch folder behind
+    try {
+        source $file
+    } finally {
+        file delete -force {*}$::scratch_made
+    }
 }
 
 # misses that are written down stay in, but do not fail the run

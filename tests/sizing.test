@@ -1,6 +1,6 @@
 source [file join $::root sizing size_iq_mixer.tcl]
 
-set sizing_scratch [file join $::root build sizing_test]
+set sizing_scratch [scratch sizing_test]
 
 # figures that hold every limit with its margin and a little more
 set sizing_good {gain_db -1.0 iip3_dbm 8.0 vgs_max_v 1.5 off_margin_v 0.3 lo_est_ma 1.5}
@@ -102,6 +102,62 @@ test sizing-outputs-match {mixer/sizes.* and docs/sizing.md are what the script 
     }
     set differ
 } -result {}
+
+# the vb decoupling cell against the sizes: four units of w make the gate
+# width, within 1%, at the sized length
+proc sizing_cvb_cell {library sizes} {
+    set child [interp create]
+    try {
+        $child eval {namespace eval shelf {}}
+        $child eval [list source $library]
+        $child eval [list source $sizes]
+        if {[$child eval {set sizes::cvb_form}] ne "mos"} {return "the sizes decouple vb with [$child eval {set sizes::cvb_form}]"}
+        set call [$child eval {dict get $shelf::library switch_quad_vb}]
+        set width [expr {4 * [dict get [lrange $call 1 end] w] * [dict get [lrange $call 1 end] nf]}]
+        set length [dict get [lrange $call 1 end] l]
+        set target [$child eval {set sizes::cvb_w}]
+        set errors {}
+        if {abs($width - $target) > 0.01 * $target} {lappend errors "gate width $width um against $target um"}
+        if {$length != [$child eval {set sizes::cvb_l}]} {lappend errors "length $length um against [$child eval {set sizes::cvb_l}] um"}
+        return [join $errors {, }]
+    } finally {
+        interp delete $child
+    }
+}
+
+test sizing-cvb-cell {switch_quad_vb carries the gate width and length of the sized vb decoupling} -body {
+    sizing_cvb_cell [file join $::root cells library.tcl] [file join $::root mixer sizes.tcl]
+} -result {}
+
+foreach {name width length expected} {
+    inside 5.049 4 {}
+    past   5.091 4 {gate width 5.04 um against 5.091 um}
+    long   5.04  3 {length 4 um against 3 um}
+} {
+    test sizing-cvb-cell-$name "the vb decoupling check on planted sizes: $name" -body {
+        set path [file join $sizing_scratch cvb_$name.tcl]
+        set handle [open $path w]
+        puts $handle "namespace eval sizes {variable cvb_form mos; variable cvb_w $width; variable cvb_l $length; variable cvb_ng 4}"
+        close $handle
+        sizing_cvb_cell [file join $::root cells library.tcl] $path
+    } -result $expected
+}
+
+test sizing-cvb-cell-mim {sizes that decouple vb with a mim array do not match the mos cell} -body {
+    set path [file join $sizing_scratch cvb_mim.tcl]
+    set handle [open $path w]
+    puts $handle "namespace eval sizes {variable cvb_form mim}"
+    close $handle
+    sizing_cvb_cell [file join $::root cells library.tcl] $path
+} -result {the sizes decouple vb with mim}
+
+test sizing-cvb-cell-missing {sizes without the cell's width cannot be checked} -body {
+    set path [file join $sizing_scratch cvb_missing.tcl]
+    set handle [open $path w]
+    puts $handle "namespace eval sizes {variable cvb_form mos; variable cvb_l 4}"
+    close $handle
+    sizing_cvb_cell [file join $::root cells library.tcl] $path
+} -returnCodes error -result {can't read "sizes::cvb_w": no such variable}
 
 test sizing-ideal-closed-form {the report's ideal gains are the closed forms, and the thesis differences follow} -body {
     set text [sizing_read_text [file join $::root docs sizing.md]]
@@ -224,3 +280,5 @@ test sizing-lo-load {the gate load current from the formula is within 15% of the
     set simulated [dict get $sizing_chosen lo_sim_ma]
     expr {abs($formula - $simulated) < 0.15 * $simulated ? "" : "$formula mA from the formula against $simulated mA simulated"}
 } -result {}
+
+file delete -force $sizing_scratch

@@ -1,8 +1,7 @@
 source [file join $::root sizing device.tcl]
 
 set device_cases [file join $::root tests cases sizing device]
-set device_scratch [file join $::root build device_test]
-file delete -force $device_scratch
+set device_scratch [scratch device_test]
 
 proc device_case {name} {
     set handle [open [file join $::device_cases $name.txt]]
@@ -211,3 +210,5 @@ test device-characterise-ngspice {a model section that the kit lacks fails the r
     set corners::table $saved_table
     set corners::resistors $saved_resistors
 } -returnCodes error -match glob -result "ngspice failed in [file join $device_scratch nokit nokit_w10u]: *"
+
+file delete -force $device_scratch

@@ -1,7 +1,7 @@
 source [file join $::root sizing size_iq_mixer.tcl]
 
 set lo_step_cases [file join $::root tests cases sizing lo_step]
-set lo_step_scratch [file join $::root build sizing_lo_test_[pid]]
+set lo_step_scratch [scratch sizing_lo_test]
 set lo_step_point w10u_k0.7_replica
 set lo_step_id $lo_step_point/nand_medium
 

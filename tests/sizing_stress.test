@@ -1,7 +1,7 @@
 source [file join $::root sizing stress.tcl]
 
 set stress_cases [file join $::root tests cases sizing stress]
-set stress_scratch [file join $::root build stress_test]
+set stress_scratch [scratch stress_test]
 
 proc stress_case {name} {
     set handle [open [file join $::stress_cases $name]]
@@ -99,6 +99,20 @@ foreach {case reason} {
 test stress-read-missing {a run folder without run.log fails} -body {
     stress::read [file join $stress_scratch nokit_folder]
 } -returnCodes error -match glob -result {no ngspice output *run.log}
+
+# the figures the sizing study records from a run folder
+test stress-summary {the summary holds the highest gate peak and the lowest gate low of the good run} -body {
+    set folder [file join $stress_scratch summary]
+    file mkdir $folder
+    file copy -force [file join $stress_cases good.txt] [file join $folder run.log]
+    set figures [stress::summary $folder]
+    list [dict get $figures gate_peak_v] [dict get $figures gate_low_v] [dict get $figures vgs_max_v] \
+        [dict exists $figures gate] [dict exists $figures switch]
+} -result {1.87582 0.561383 1.76719 0 0}
+
+test stress-summary-missing {a folder without run.log has no summary} -body {
+    stress::summary [file join $stress_scratch nokit_summary]
+} -returnCodes error -match glob -result {*nokit_summary: no ngspice output *run.log}
 
 # the worse of steady and start
 test stress-worst-start-second {the start result is worse, given second} -body {
@@ -217,3 +231,5 @@ test stress-study-ff-cold {study core at ff_cold with the +2.68 dBm tone reads b
     if {abs($to - $from - 25e-9) >= [dict get $stress_hand step]} {lappend errors "window from $from to $to"}
     join $errors \n
 } -result {}
+
+file delete -force $stress_scratch

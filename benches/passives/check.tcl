@@ -31,7 +31,6 @@ namespace eval passives {
         rppd_array_vb  {vb_rw width vb_rl length}
         cmim_array_cc  {cc capacitance}
         cmim_array_dc  {cdc capacitance}
-        cmim_array_vb  {cvb capacitance}
     }
     variable units {resistance ohm capacitance fF width um length um}
     variable figure_header {Cell Figure Extracted Formula {Deviation (%)} Result}

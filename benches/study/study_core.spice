@@ -22,9 +22,21 @@ rifqn IFQN VCM {rif}
 
 .subckt study_core RFP RFN IFIP IFIN IFQP IFQN LO_P0 LO_P1 LO_P2 LO_P3 VCM VDD VSS
 + w=10u l=0.13u nf=8 cc=2p rb=2k cdc=5p rif=20k vb=0.9
-+ vbform=0 rw=1u rl=100u wd=2u ngd=1 tap=0.5 cvb=1p
++ vbform=0 rw=1u rl=100u wd=2u ngd=1 tap=0.5 cvb=1p rdc=0
++ cvbform=0 cvbw=20u cvbl=4u cvbng=4
+
+* dc block, with the series resistance of its array when rdc is given; the
+* resistor sits on the pin side, because a node between the cap and the off
+* switches has no dc path and stops the operating point at ss_cold
+.if (rdc == 0)
 cdcp RFP rf_p {cdc}
 cdcn RFN rf_n {cdc}
+.else
+rdcp RFP dc_p {rdc}
+rdcn RFN dc_n {rdc}
+cdcp dc_p rf_p {cdc}
+cdcn dc_n rf_n {cdc}
+.endif
 
 * p0 and p2 carry I, p1 and p3 carry Q, and p2 and p3 cross over
 xq0 IFIP rf_p IFIN rf_n g_p0 VSS switch_quad w={w} l={l} nf={nf}
@@ -35,12 +47,17 @@ xq3 IFQN rf_p IFQP rf_n g_p3 VSS switch_quad w={w} l={l} nf={nf}
 xdrive LO_P0 LO_P1 LO_P2 LO_P3 g_p0 g_p1 g_p2 g_p3 vb IFIP IFIN IFQP IFQN VCM VSS study_drive
 + cc={cc} rb={rb} rif={rif}
 
-* vb: an ideal source (vbform 0), or made on chip from vdd
+* vb: an ideal source (vbform 0), or made on chip from vdd and decoupled by
+* an ideal cap (cvbform 0) or an nmos with its gate on vb (cvbform 1)
 .if (vbform == 0)
 vvb vb VSS {vb}
 .else
 xvb vb VCM VDD VSS vb_network form={vbform} rw={rw} rl={rl} wd={wd} ngd={ngd} tap={tap}
+.if (cvbform == 0)
 cvb vb VSS {cvb}
+.else
+xcvb VSS vb VSS VSS sg13_lv_nmos w={cvbw} l={cvbl} ng={cvbng}
+.endif
 .endif
 .ends
 

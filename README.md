@@ -23,7 +23,7 @@ On a fresh machine:
     make          # every layout, netlist and view, built from source into build/
     make test     # own tests, then signoff run signoff/shelf.toml, then signoff/pending
 
-`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md, and tests/passives.test runs the same check. It fails while a figure lies outside its limit, as that of cmim_array_min does now, and writes the report all the same. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md.
+`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md, and tests/passives.test runs the same check. It fails while a figure lies outside its limit, as that of cmim_array_min does now, and writes the report all the same. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md. `make area`, after `make signoff`, rewrites docs/area.md, the block-area estimate from signoff's cell areas and the sizes, and fails while the estimate lies over the project's 10000 um2 target, as it does now (release:miss:block_area).
 
 `make test` fails when a test fails that is not listed in `tests/misses`, or when signoff ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -36,14 +36,14 @@ Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CEL
 | switch_quad | `shelf::switch_quad` with its defaults | 10 um switches |
 | switch_quad_w20 | `w 10 nf 8` | 20 um switches |
 | switch_quad_min | `w 0.3 nf 1 dummies 1 track 0.3` | 0.6 um switches |
+| switch_quad_vb | `w 1.26 l 4 nf 1 dummies 1 track 0.3` | the VB decoupling, four 1.26 um fingers of 4 um gate on G (0.25 pF), drains, sources and VSS tied together in the block |
 | rppd_array | `shelf::rppd_array` with its defaults | four 5.3 kohm bars |
 | rppd_array_rb | `count 4 w 0.5 l 45.25 dummies 1` | four gate bias resistors of 23.12 kohm |
 | rppd_array_rif | `count 4 w 0.5 l 39.11 dummies 1` | four IF bias resistors of 20 kohm |
-| rppd_array_vb | `count 1 w 0.5 l 200 dummies 1` | the VB feed, 0.5 by 200 um |
+| rppd_array_vb | `count 1 w 0.5 l 100 dummies 1` | the VB feed, 0.5 by 100 um |
 | cmim_array | `shelf::cmim_array` with its defaults | two caps of two 5 um units |
 | cmim_array_cc | `unit 4.44 units 4 groups 4 rows 4 track 1` | four LO coupling caps of 121 fF |
-| cmim_array_dc | `unit 28.81 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 5 pF |
-| cmim_array_vb | `unit 25.77 units 1 groups 1 rows 1 track 1` | the VB decoupling cap, 1 pF |
+| cmim_array_dc | `unit 15.76 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 1.5 pF |
 | rppd_array_min | `count 1 w 0.5 l 0.5 dummies 1` | the smallest bar |
 | cmim_array_min | `unit 2` | the default array with the smallest unit |
 
@@ -114,7 +114,7 @@ Equal cap_cmim units in a grid, grouped into capacitors whose centroids all sit 
 
 The generator refuses a unit under 2 um (the smallest the kit generator draws) or over 30 um, a unit or track off the 10 nm grid, a track under 0.3 um or too wide for its unit, a count of units, groups or rows that is not a whole number of at least one, rows that do not divide the units, an odd number of units in a capacitor when there are two or more capacitors, and any missing or non-numeric value.
 
-The wiring sets the series resistance of each capacitor. docs/passives.md (from `make passives`) gives it at 2.4 GHz for every built array: 3.75 ohm for cmim_array_dc with its 2 um tracks and 4.96 ohm for cmim_array_cc with its 1 um tracks. Trial builds of the same two arrays with 0.3 um tracks (the coupling cap then at 242 fF), run on their RC netlists while the widths were chosen and not kept in the repository, read 33 and 18 ohm. The wider tracks cost area, and cmim_array_dc grows from 8687 to 11318 um2.
+The wiring sets the series resistance of each capacitor. docs/passives.md (from `make passives`) gives it at 2.4 GHz for every built array: 2.85 ohm for cmim_array_dc (1.5 pF) with its 2 um tracks and 4.96 ohm for cmim_array_cc with its 1 um tracks. Trial builds of the 5 pF DC-block array and the coupling array with 0.3 um tracks (the coupling cap then at 242 fF), run on their RC netlists while the widths were chosen and not kept in the repository, read 33 and 18 ohm, against 3.75 ohm for the 5 pF array with 2 um tracks. The wider tracks cost area, and the 5 pF array grew from 8687 to 11318 um2 with them.
 
 The capacitance of a group lies within 5% of 1.5 fF/um2 times its area in every built array except cmim_array_min, whose 2 um units hold 13.57 fF against 12.00 fF (docs/passives.md). The kit's edge term adds 5.3% at that size and the wiring between the plates about 8%, so the area figure misses the 10% of the check there. The case stays in as a listed miss and as release:miss:cmim_min_area_capacitance in signoff/pending.
 
@@ -141,7 +141,7 @@ The study core takes VB from an ideal source by default (`vbform 0`), or from on
 
 ## Sizing
 
-`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step again on the recorded sweep, and `--checks` only the runs of the chosen combination. Neither the sweep nor the LO step is part of the tests. Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
+`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. At the chosen point it then sweeps the DC-block cap, and starts the LO from rest with VB free for every VB network variant and both rest states of the pulse gates, and chooses the network and the rest state. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step and the steps after it again on the recorded sweep, `--checks` only the runs of the chosen combination, and `--network` only the DC-block and VB network steps. None of these steps is part of the tests. Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
 
 | File | Contents |
 |---|---|
@@ -152,6 +152,10 @@ The study core takes VB from an ideal source by default (`vbform 0`), or from on
 | sizing/lo_charge.tcl | the supply current of an LO path from the switched charge of every node, the cross-check of the simulated current |
 | sizing/lo_spread.tcl | the delay spread of a chain from the kit's threshold mismatch, the cross-check of the mismatch samples |
 | sizing/choose.tcl | the limits, the margins that the chosen point must keep, and the choice |
+| sizing/dcblock.tcl | the DC-block cap sweep at the chosen point, the input impedance at RF and the hand loss of the series divider |
+| sizing/start.sp, sizing/start.tcl | LO start from rest with VB free: lowest and highest VB, settled VB, recovery time and feed current, and the hand dip |
+| sizing/vb_step.tcl | the VB network variants (feed scale, Cvb as MIM or MOS), their starts at ss_cold, ff_cold and ff_hot, their area and the choice of each rest state |
+| sizing/area.tcl | docs/area.md, the block-area estimate from signoff's cell areas (`make area`, after `make signoff`) |
 
 ## Repository
 

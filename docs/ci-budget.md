@@ -4,7 +4,7 @@ CI must end within 50 minutes on a 2-core machine (15 minutes on 8), and the sig
 
 ## Runs
 
-The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the thirteen cells: three switch quads, five rppd arrays and five cap_cmim arrays.
+The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the thirteen cells: four switch quads, five rppd arrays and four cap_cmim arrays.
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
@@ -34,13 +34,19 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | LO current cross-check | tests/lo_charge.test, one lo deck and two charge decks | study_core | ff_cold | 22.4 (wall, whole file, 2 cores) |
 | chain spread cross-check | tests/lo_spread.test, twelve threshold-shift runs and twelve mismatch samples, one period each | study_core | tt | 38.4 (wall, whole file, 2 cores) |
 | LO step and choice | tests/sizing_lo.test, planted records only | none | none | 0.1 (wall, whole file) |
+| DC-block step | tests/sizing_dcblock.test, planted records and logs, one short gain run with the input impedance read | study_core | tt | 0.4 (wall, whole file, 2 cores) |
+| VB start step | tests/sizing_start.test, planted waveforms and records, one short start run | study_core | tt | 5.0 (wall, whole file, 2 cores) |
+| block area | tests/area.test, planted signoff reports | none | none | 1.7 (wall, whole file, 2 cores) |
+| scratch folders | tests/scratch.test | none | none | 0.02 (wall, whole file) |
 | passive arrays | tests/passives.test, one deck for each rppd and cap_cmim cell and the planted netlists | extracted cells | tt | 5.2 (whole file, one core) |
 
 The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 33 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
 
-The LO path step (`tclsh sizing/size_iq_mixer.tcl --lo`) is not part of CI either. It made 385 corner runs, 160 mismatch samples, 24 mixer runs through the LO path and 14 check runs, which took 63 minutes on 8 cores (01:24 to 02:27 here) with other jobs sharing them, and about a minute more for the check runs. Its tests read the record and run the lo deck only in the short forms of the table above.
+The LO path step is not part of CI either. Its tests read the record and run the lo deck only in the short forms of the table above.
 
-The sizing tests read the committed record of the sweep and run only short decks: the device decks at tt and ss_cold (about 0.2 s each), four ideal-core gate-stress runs and one study-core run at ff_cold (about 5 s). The sweep itself (`make sizing`, 36 points of 11 runs each, 410 runs in all) took 30 minutes on 8 cores and is not part of CI.
+The sweep, the LO path step and the DC-block and VB network steps of the record of this step were run as two commands on 8 cores shared with other jobs: `tclsh sizing/size_iq_mixer.tcl` (432 sweep runs, then 220 corner runs, 160 mismatch samples, 24 mixer runs through the LO path and the check runs) from 04:27 to 05:51, and `--network` on its record (60 DC-block runs, 4 MOS cap runs, 99 LO starts of 600 ns and 8 gate-stress runs) from 05:52 to 06:17. None of them is part of CI.
+
+The sizing tests read the committed record of the sweep and run only short decks: the device decks at tt and ss_cold (about 0.2 s each), four ideal-core gate-stress runs and one study-core run at ff_cold (about 5 s). The sweep itself (36 points of 12 runs each) is not part of CI.
 
 That is 218 core-seconds of simulation in the mixer bench runs, and about 14 more in the sizing tests. A two-tone run on the study core takes 25 s against the budget of one core-minute for each bench and corner on the extracted block, and the extracted core will be slower, so the budget is to be priced again on its netlist. `make study` runs the same set and two more two-tone runs, and is not part of CI.
 

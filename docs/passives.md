@@ -11,12 +11,11 @@ A bar of length l and width w (in um) is expected at 260 l / w + 2 x 35 / w ohm,
 | rppd_array | R1 (ohm) | 5248.15 | 5340.00 | -1.72 | pass |
 | rppd_array_rb | R1 (ohm) | 23148.54 | 23670.00 | -2.20 | pass |
 | rppd_array_rif | R1 (ohm) | 20030.57 | 20477.20 | -2.18 | pass |
-| rppd_array_vb | R1 (ohm) | 101732.50 | 104140.00 | -2.31 | pass |
+| rppd_array_vb | R1 (ohm) | 50951.28 | 52140.00 | -2.28 | pass |
 | rppd_array_min | R1 (ohm) | 423.93 | 400.00 | +5.98 | pass |
 | cmim_array | C1 (fF) | 77.72 | 75.00 | +3.63 | pass |
 | cmim_array_cc | C1 (fF) | 123.86 | 118.28 | +4.72 | pass |
-| cmim_array_dc | C1 (fF) | 5016.71 | 4980.10 | +0.74 | pass |
-| cmim_array_vb | C1 (fF) | 1002.32 | 996.14 | +0.62 | pass |
+| cmim_array_dc | C1 (fF) | 1512.02 | 1490.27 | +1.46 | pass |
 | cmim_array_min | C1 (fF) | 13.57 | 12.00 | +13.10 | fail |
 
 ## Block sizes
@@ -28,10 +27,9 @@ The block-size cells must hold the sizes of `mixer/sizes.tcl` within 1 %. Resist
 | rppd_array_rb | rb (ohm) | 23120 | 23118.52 | -0.01 | pass |
 | rppd_array_rif | rif (ohm) | 20000 | 20000.55 | 0.00 | pass |
 | rppd_array_vb | vb_rw (um) | 0.5 | 0.50 | 0.00 | pass |
-| rppd_array_vb | vb_rl (um) | 200 | 200.00 | 0.00 | pass |
+| rppd_array_vb | vb_rl (um) | 100 | 100.00 | 0.00 | pass |
 | cmim_array_cc | cc (fF) | 121.1 | 121.12 | +0.02 | pass |
-| cmim_array_dc | cdc (fF) | 5000 | 4998.53 | -0.03 | pass |
-| cmim_array_vb | cvb (fF) | 1000 | 1000.26 | +0.03 | pass |
+| cmim_array_dc | cdc (fF) | 1500 | 1500.35 | +0.02 | pass |
 
 ## Series resistance
 
@@ -41,6 +39,5 @@ The series resistance of group 1 is the real part of the impedance at PLUS1 at 2
 |---|---|---|---|
 | cmim_array | 77.72 | 29.79 | 28.6 |
 | cmim_array_cc | 123.86 | 4.96 | 108.0 |
-| cmim_array_dc | 5016.71 | 3.75 | 3.5 |
-| cmim_array_vb | 1002.32 | 16.64 | 4.0 |
+| cmim_array_dc | 1512.02 | 2.85 | 15.4 |
 | cmim_array_min | 13.57 | 25.64 | 190.5 |
