@@ -62,6 +62,6 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | whole, with the LO path tests (623 cases) | `.ci/run` on a fresh clone with an empty HOME | 282.8 | 418.6 |
 | whole, with the DC-block, VB start and area tests (751 cases) | `.ci/run` on a fresh clone with an empty HOME | 362.0 | 517.5 |
 
-The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the last row that of commit 60862a2, each pinned the same way with the machine's other six cores free or busy with other jobs; their steps were not timed apart. In the last run signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The whole run now uses about 12% of the 50-minute budget.
+The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the last row that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the last run signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The whole run now uses about 12% of the 50-minute budget.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
