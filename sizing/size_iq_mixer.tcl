@@ -539,12 +539,12 @@ proc sizing::report {derived lo pick sized} {
     set quarter [expr {20 * log10(2 * sqrt(2) / acos(-1))}]
     set thesis -1.32
     lappend out "## Ideal conversion gain" ""
-    lappend out "| LO | Closed form | Ideal switches (dB) | Reference BLE thesis, Table 3 (dB) | Thesis less ideal (dB) |"
+    lappend out "| LO | Expression | Closed form (dB) | Reference BLE thesis, Table 3 (dB) | Thesis less closed form (dB) |"
     lappend out "|---|---|---|---|---|"
     lappend out "| 50%, double-balanced (reference BLE thesis, Section 3.2) | 20 log10(2/pi) | [sizing::f %.2f $half] | $thesis | [sizing::f %+.2f [expr {$thesis - $half}]] |"
     lappend out "| 25% | 20 log10(2 sqrt 2/pi) | [sizing::f %.2f $quarter] | $thesis | [sizing::f %+.2f [expr {$thesis - $quarter}]] |"
     lappend out ""
-    lappend out "The thesis's post-layout figure lies above the 50% ideal, which real switches cannot pass, and [sizing::f %.2f [expr {$quarter - $thesis}]] dB under the 25% ideal, so it is a 25% figure, as its receiver's LO is (Section 5.3)."
+    lappend out "The thesis's post-layout figure lies above the 50% closed form, which real switches cannot pass, and [sizing::f %.2f [expr {$quarter - $thesis}]] dB under the 25% closed form, so it is a 25% figure, as its receiver's LO is (Section 5.3)."
     lappend out ""
 
     # vb

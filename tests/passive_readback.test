@@ -17,9 +17,11 @@ proc passive_readback {args} {
 
 # built cells
 set passive_counts {rppd_array {count dummies} cmim_array {units groups rows}}
+set passive_read {rppd_array 0 cmim_array 0}
 dict for {cell call} $shelf::library {
     set generator [lindex $call 0]
     if {![dict exists $passive_counts $generator]} continue
+    dict incr passive_read $generator
     set parameters [dict merge [dict get $shelf::defaults $generator] [lrange $call 1 end]]
     set counts [lmap key [dict get $passive_counts $generator] {dict get $parameters $key}]
     set mode [string range $generator 0 3]
@@ -27,6 +29,11 @@ dict for {cell call} $shelf::library {
         passive_readback $mode [file join $::root build gds $cell.gds] {*}$counts
     } -result {0 ok}
 }
+
+# a library that lost its passive entries would make fewer tests above
+test passive-readback-library-count {the library holds five rppd arrays and four MIM arrays} -body {
+    set passive_read
+} -result {rppd_array 5 cmim_array 4}
 
 # damaged copies of rppd_array, cmim_array and cmim_array_cc
 set passive_folder [file join $passive_scratch passive_mutants]
@@ -95,7 +102,14 @@ test passive-readback-rppd-wrong-count {an rppd array read with the wrong count 
     passive_readback rppd [file join $::root build gds rppd_array.gds] 5 1
 } -result {1 {6 bars, not 7}}
 
-test passive-readback-rppd-wrong-dummies {an rppd array read with too few dummies fails} -body {
+# the bar count still matches (2 + 2 x 2 = 6), so the GDS is read and bars
+# 2 and 5, which carry R1 and R4, are taken as dummies
+test passive-readback-rppd-wrong-dummies {an rppd array read with two dummies a side fails on its dummies} -body {
+    lassign [passive_readback rppd [file join $::root build gds rppd_array.gds] 2 2] status output
+    list $status [lsearch -all -inline [split $output \n] "dummy bar *"]
+} -result {1 {{dummy bar 2 top head is not on VSS} {dummy bar 2 bottom head is not on VSS} {dummy bar 5 top head is not on VSS} {dummy bar 5 bottom head is not on VSS}}}
+
+test passive-readback-rppd-zero-dummies {an rppd array read with no dummies cannot pass} -body {
     lindex [passive_readback rppd [file join $::root build gds rppd_array.gds] 6 0] 0
 } -result 2
 

@@ -112,6 +112,34 @@ test quad-ngspice-fails {ngspice exiting with an error fails the run} -body {
     list [catch {quad_test_run ngspice_fails $deck} message] $message
 } -match glob -result {1 *ngspice exited with*}
 
+# a planted quad whose B has twice the resistance and capacitance of A, so
+# that a figure read from the wrong side shows
+proc unequal_figures {} {
+    if {![info exists ::unequal_figures]} {
+        set deck [quad::deck switch_quad tt schematic]
+        set planted [file join $::quad_cases quad unequal.spice]
+        set deck [string map [list [quad::netlist switch_quad schematic] $planted] $deck]
+        set ::unequal_figures [quad_test_run unequal $deck]
+    }
+    return $::unequal_figures
+}
+
+test quad-unequal-ron {Ron of the planted A and B, 1 and 2 kohm} -body {
+    set figures [unequal_figures]
+    lmap name {ron_a ron_b} {format %.6g [dict get $figures $name]}
+} -result {1000 2000}
+
+test quad-unequal-cds {Cds and Cdd of the planted A and B in fF, 1 and 2 fF} -body {
+    set figures [unequal_figures]
+    lmap name {cds_a cds_b cdd_a cdd_b} {format %.6g [expr {[dict get $figures $name] * 1e15}]}
+} -result {1 2 1 2}
+
+test quad-unequal-sign {A below B gives a negative mismatch of Ron and of Cds} -body {
+    set figures [unequal_figures]
+    list [format %+.4g [quad::mismatch [dict get $figures ron_a] [dict get $figures ron_b]]] \
+        [format %+.4g [quad::mismatch [dict get $figures cds_a] [dict get $figures cds_b]]]
+} -result {-66.67 -66.67}
+
 # worst of the corners
 test quad-worst-mismatch-order {the larger magnitude wins in either order} -body {
     list [quad::worst {tt 0.2 ff_hot -0.3}] [quad::worst {ff_hot -0.3 tt 0.2}]
@@ -128,6 +156,77 @@ test quad-worst-empty {nothing to pick from fails} -body {
 test quad-mismatch-sign {A above B is positive, relative to the mean} -body {
     list [quad::mismatch 101.0 99.0] [quad::mismatch 99.0 101.0]
 } -result {2.0 -2.0}
+
+# range of one switch over the corners. In the first set B peaks at tt above
+# the peak of A at fs, and the second set swaps A and B
+set range_a {tt 90.0 ss_cold 110.0 ss_hot 129.9 ff_cold 60.0 ff_hot 80.0 sf 60.1 fs 130.0}
+set range_b {tt 150.0 ss_cold 100.0 ss_hot 105.0 ff_cold 70.0 ff_hot 85.0 sf 55.0 fs 149.9}
+
+# every figure of every cell, with the extracted Ron of A and B from the lists
+proc range_results {ron_a ron_b} {
+    set results {}
+    foreach cell $::quad::cells {
+        foreach {corner -} $ron_a {
+            set a [dict get $ron_a $corner]
+            set b [dict get $ron_b $corner]
+            set schematic [dict create ron_a 50.0 ron_b 50.0 cdd_a 6e-15 cds_a 4e-21 cdd_b 6e-15 cds_b 4e-21]
+            set extracted [dict create ron_a $a ron_b $b cdd_a 22e-15 cds_a 7.6e-15 cdd_b 22e-15 cds_b 7.6e-15 \
+                mismatch_pct [quad::mismatch $a $b]]
+            dict set results $cell $corner [dict create schematic $schematic extracted $extracted \
+                ratio_a [expr {$a / 50.0}] ratio_b [expr {$b / 50.0}]]
+        }
+    }
+    return $results
+}
+
+# the range sentence of one cell in the written doc
+proc range_sentence {results cell} {
+    set path [file join $::quad_scratch range.md]
+    quad::write_doc $results $path 0
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set section [lindex [regexp -inline "## $cell\n.*?\n## " $text] 0]
+    if {![regexp {on-resistance of A runs from (\S+) ohm \((\S+)\) to (\S+) ohm \((\S+)\)} $section -> low low_where high high_where]} {
+        error "no range sentence for $cell"
+    }
+    list $low_where $low $high_where $high
+}
+
+test quad-range-b-peaks-higher {A and B each from their own corners when B peaks above A} -body {
+    set results [range_results $range_a $range_b]
+    list [quad::range $results switch_quad a] [quad::range $results switch_quad b]
+} -result {{ff_cold 60.0 fs 130.0} {sf 55.0 tt 150.0}}
+
+test quad-range-a-peaks-higher {A and B each from their own corners when A peaks above B} -body {
+    set results [range_results $range_b $range_a]
+    list [quad::range $results switch_quad a] [quad::range $results switch_quad b]
+} -result {{sf 55.0 tt 150.0} {ff_cold 60.0 fs 130.0}}
+
+test quad-range-equal {the first corner of equal values wins} -body {
+    set results [range_results {tt 90.0 ss_cold 120.0 ss_hot 120.0 ff_cold 60.0 ff_hot 80.0 sf 60.0 fs 100.0} $range_b]
+    quad::range $results switch_quad a
+} -result {ff_cold 60.0 ss_cold 120.0}
+
+test quad-range-missing {a corner without Ron fails} -body {
+    set results [range_results $range_a $range_b]
+    dict unset results switch_quad fs extracted ron_a
+    list [catch {quad::range $results switch_quad a} message] $message
+} -match glob -result {1 *ron_a*}
+
+test quad-range-garbled {a Ron that is not a number fails} -body {
+    set results [range_results $range_a $range_b]
+    dict set results switch_quad ss_hot extracted ron_a 1O0.0
+    list [catch {quad::range $results switch_quad a} message] $message
+} -match glob -result {1 *ss_hot: ron_a is not a number*}
+
+test quad-range-doc-b-peaks-higher {the doc gives the range of A alone when B peaks above A} -body {
+    range_sentence [range_results $range_a $range_b] switch_quad_w20
+} -result {ff_cold 60.0 fs 130.0}
+
+test quad-range-doc-a-peaks-higher {the doc gives the range of A alone when A peaks above B} -body {
+    range_sentence [range_results $range_b $range_a] switch_quad_w20
+} -result {sf 55.0 tt 150.0}
 
 # mismatch limit, through the same check as the full run
 proc mismatch_case {ron_a ron_b} {

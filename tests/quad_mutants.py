@@ -77,6 +77,8 @@ def mutants(source):
     yield "b_right_at_grid", lambda l, t: move(l, t, 5, 0, b2, 10, 0)
     yield "b_right_past_grid", lambda l, t: move(l, t, 5, 0, b2, 15, 0)
     yield "a_left_past_grid", lambda l, t: move(l, t, 5, 0, a1, -15, 0)
+    yield "b_left_at_grid", lambda l, t: move(l, t, 5, 0, b2, -10, 0)
+    yield "b_left_past_grid", lambda l, t: move(l, t, 5, 0, b2, -15, 0)
     yield "unit_gates_deleted", lambda l, t: delete(l, t, 5, 0, a2)
     drain_a, drain_b = label_y(layout, top, "DA"), label_y(layout, top, "DB")
     yield "b_on_a_tracks", lambda l, t: move_near(l, t, 19, 0, b2, drain_b, drain_a - drain_b)

@@ -15,13 +15,19 @@ proc readback {path fingers dummies} {
 }
 
 # built cells
+set quads {}
 dict for {cell call} $shelf::library {
     if {[lindex $call 0] ne "switch_quad"} continue
+    lappend quads $cell
     set parameters [dict merge [dict get $shelf::defaults switch_quad] [lrange $call 1 end]]
     test readback-$cell "$cell read back from its GDS" -body {
         readback [file join $::root build gds $cell.gds] [dict get $parameters nf] [dict get $parameters dummies]
     } -result {0 ok}
 }
+
+test readback-quad-count {every switch quad of the library is read back} -body {
+    llength $quads
+} -result 4
 
 # damaged copies of the default cell
 set folder [file join $readback_scratch quad_mutants]
@@ -31,6 +37,8 @@ foreach {mutant status says} {
     b_right_at_grid      0 ok
     b_right_past_grid    1 {centroids of A and B differ by -0.0075 um in x}
     a_left_past_grid     1 {centroids of A and B differ by -0.0075 um in x}
+    b_left_at_grid       0 ok
+    b_left_past_grid     1 {centroids of A and B differ by 0.0075 um in x}
     unit_gates_deleted   1 {16 gate fingers, not 20}
     b_on_a_tracks        1 {units are ordered}
     gate_label_off_metal 1 {label G at (*) is not on Metal1}

@@ -33,12 +33,14 @@ test sizing-pick-order {unequal candidates give the same pick in both orders} -b
         [dict get [choose::pick [list b $weak a $strong]] id]
 } -result {b b a a}
 
-test sizing-pick-tie {on an equal least margin the smaller lo estimate wins, in both orders} -body {
+test sizing-pick-tie {on an equal least margin the smaller lo estimate wins, whichever name sorts first and in both orders} -body {
     set light [sizing_candidate {lo_est_ma 1.0}]
     set heavy [sizing_candidate {lo_est_ma 1.2}]
     list [dict get [choose::pick [list a $heavy b $light]] id] \
-        [dict get [choose::pick [list b $light a $heavy]] id]
-} -result {b b}
+        [dict get [choose::pick [list b $light a $heavy]] id] \
+        [dict get [choose::pick [list a $light b $heavy]] id] \
+        [dict get [choose::pick [list b $heavy a $light]] id]
+} -result {b b a a}
 
 test sizing-pick-least {the least margin decides, not the sum} -body {
     set balanced [sizing_candidate {}]
@@ -159,19 +161,22 @@ test sizing-cvb-cell-missing {sizes without the cell's width cannot be checked} 
     sizing_cvb_cell [file join $::root cells library.tcl] $path
 } -returnCodes error -result {can't read "sizes::cvb_w": no such variable}
 
-test sizing-ideal-closed-form {the report's ideal gains are the closed forms, and the thesis differences follow} -body {
+test sizing-ideal-thesis-difference {the report's thesis differences are the thesis less each printed closed form, and its prose gives the 25% one} -body {
     set text [sizing_read_text [file join $::root docs sizing.md]]
-    set pi [expr {acos(-1)}]
     set errors {}
-    foreach {pattern expected} [list \
-        {\| 20 log10\(2/pi\) \| (\S+) \| -1.32 \| (\S+) \|} [expr {20 * log10(2 / $pi)}] \
-        {\| 20 log10\(2 sqrt 2/pi\) \| (\S+) \| -1.32 \| (\S+) \|} [expr {20 * log10(2 * sqrt(2) / $pi)}]] {
-        if {![regexp $pattern $text -> ideal difference]} {
-            lappend errors "no row for $pattern"
-            continue
-        }
-        if {abs($ideal - $expected) > 0.005} {lappend errors "$ideal dB against $expected dB"}
-        if {abs($difference - (-1.32 - $expected)) > 0.005} {lappend errors "difference $difference dB"}
+    set rows 0
+    foreach {row expression form thesis difference} [regexp -all -inline {\| (20 log10\([^)]*\)) \| (\S+) \| (\S+) \| (\S+) \|} $text] {
+        incr rows
+        if {abs($difference - ($thesis - $form)) > 0.005} {lappend errors "$expression: difference $difference dB against $thesis less $form dB"}
+        if {$expression eq "20 log10(2 sqrt 2/pi)"} {set quarter [list $form $thesis]}
+    }
+    if {$rows != 2} {lappend errors "$rows rows of the closed-form table"}
+    if {![info exists quarter]} {
+        lappend errors "no 25% row"
+    } elseif {![regexp {and (\S+) dB under the 25% closed form} $text -> under]} {
+        lappend errors "no sentence on the 25% closed form"
+    } elseif {abs($under - ([lindex $quarter 0] - [lindex $quarter 1])) > 0.005} {
+        lappend errors "the prose says $under dB under the 25% closed form"
     }
     set errors
 } -result {}

@@ -142,6 +142,21 @@ proc quad::worst {entries} {
     return $best
 }
 
+# lowest and highest extracted on-resistance of one switch over the corners,
+# as {corner value corner value}, the first of equals
+proc quad::range {results cell side} {
+    variable corners
+    set lowest {}
+    set highest {}
+    foreach {corner - - -} $corners {
+        set value [dict get $results $cell $corner extracted ron_$side]
+        if {![string is double -strict $value]} {error "$cell $corner: ron_$side is not a number ($value)"}
+        if {$lowest eq "" || $value < [lindex $lowest 1]} {set lowest [list $corner $value]}
+        if {$highest eq "" || $value > [lindex $highest 1]} {set highest [list $corner $value]}
+    }
+    concat $lowest $highest
+}
+
 proc quad::check_mismatch {percent} {
     variable mismatch_limit
     expr {abs($percent) < $mismatch_limit ? "ok" : "over"}
@@ -263,7 +278,6 @@ proc quad::write_doc {results path seconds} {
         lappend out "## $cell" ""
         lappend out "| Corner | Ron A sch (ohm) | Ron A ext (ohm) | Ron B sch (ohm) | Ron B ext (ohm) | A/B mismatch ext (%) | Ratio A | Ratio B |"
         lappend out "|---|---|---|---|---|---|---|---|"
-        set lowest {}
         foreach {corner - - -} $corners {
             set schematic [dict get $results $cell $corner schematic]
             set extracted [dict get $results $cell $corner extracted]
@@ -272,9 +286,6 @@ proc quad::write_doc {results path seconds} {
                 [dict get $schematic ron_b] [dict get $extracted ron_b] \
                 [dict get $extracted mismatch_pct] \
                 [dict get $results $cell $corner ratio_a] [dict get $results $cell $corner ratio_b]]
-            if {$lowest eq "" || [dict get $extracted ron_a] < [lindex $lowest 1]} {
-                set lowest [list $corner [dict get $extracted ron_a]]
-            }
         }
         lappend out ""
         lappend out "| Corner | Cdd A sch (fF) | Cdd A ext (fF) | Cdd B ext (fF) | Cds A sch (fF) | Cds A ext (fF) | Cds B ext (fF) |"
@@ -291,13 +302,13 @@ proc quad::write_doc {results path seconds} {
         lappend out ""
 
         set summary [quad::summary $results $cell]
+        lassign [quad::range $results $cell a] lowest_where lowest highest_where highest
         lassign [dict get $summary ron] ron_where ron
         lassign [dict get $summary mismatch] mismatch_where mismatch
         lassign [dict get $summary ratio] ratio_where ratio
         set typical [dict get $results $cell tt extracted]
         lappend out [format "The extracted on-resistance of A runs from %.1f ohm (%s) to %.1f ohm (%s), and the largest of A and B is %.1f ohm (%s). The worst A/B mismatch is %+.3g %% (%s), and the largest extracted-over-schematic ratio is %.4f (%s). At tt the extracted Cdd of A differs from that of B by %+.1f %% and the extracted Cds by %+.1f %%." \
-            [lindex $lowest 1] [lindex $lowest 0] \
-            [dict get $results $cell [lindex $ron_where 0] extracted ron_a] [lindex $ron_where 0] \
+            $lowest $lowest_where $highest $highest_where \
             $ron $ron_where $mismatch $mismatch_where $ratio $ratio_where \
             [quad::mismatch [dict get $typical cdd_a] [dict get $typical cdd_b]] \
             [quad::mismatch [dict get $typical cds_a] [dict get $typical cds_b]]] ""

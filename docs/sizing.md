@@ -21,12 +21,12 @@ At the chosen point's own gate levels the switch reads 65.30 ohm at tt (gate at 
 
 ## Ideal conversion gain
 
-| LO | Closed form | Ideal switches (dB) | Reference BLE thesis, Table 3 (dB) | Thesis less ideal (dB) |
+| LO | Expression | Closed form (dB) | Reference BLE thesis, Table 3 (dB) | Thesis less closed form (dB) |
 |---|---|---|---|---|
 | 50%, double-balanced (reference BLE thesis, Section 3.2) | 20 log10(2/pi) | -3.92 | -1.32 | +2.60 |
 | 25% | 20 log10(2 sqrt 2/pi) | -0.91 | -1.32 | -0.41 |
 
-The thesis's post-layout figure lies above the 50% ideal, which real switches cannot pass, and 0.41 dB under the 25% ideal, so it is a 25% figure, as its receiver's LO is (Section 5.3).
+The thesis's post-layout figure lies above the 50% closed form, which real switches cannot pass, and 0.41 dB under the 25% closed form, so it is a 25% figure, as its receiver's LO is (Section 5.3).
 
 ## VB networks
 
