@@ -34,7 +34,7 @@ proc sizing::dcblock_zin_deck {deck} {
 }
 
 # magnitude and phase of the rf harmonic of one fourier table, every row of
-# the table read strictly as in mixer::parse
+# the table read strictly by mixer::fourier_table
 proc sizing::dcblock_row {lines vector} {
     variable dcblock_harmonic
     variable dcblock_frf
@@ -43,29 +43,17 @@ proc sizing::dcblock_row {lines vector} {
     for {set index 0} {$index < $count} {incr index} {
         if {[string trim [lindex $lines $index]] ne "Fourier analysis for $vector:"} continue
         if {[llength $found]} {error "line [expr {$index + 1}]: a second table for $vector"}
-        set header [string trim [lindex $lines [incr index]]]
-        if {![regexp {^No\. Harmonics: (\d+),} $header -> harmonics]} {
-            error "line [expr {$index + 1}]: no harmonic count for $vector"
+        set named $index
+        lassign [mixer::fourier_table $lines $index $vector] index table
+        if {![dict exists $table $dcblock_harmonic]} {error "$vector has [dict size $table] harmonics, not $dcblock_harmonic"}
+        lassign [dict get $table $dcblock_harmonic] frequency magnitude phase
+        # the name, the count, a blank line, the column names and the rule come before row 0
+        set where "line [expr {$named + 6 + $dcblock_harmonic}]"
+        if {abs($frequency / $dcblock_frf - 1) > 1e-6} {
+            error "$where: $vector harmonic $dcblock_harmonic is at [format %g $frequency] Hz, not $dcblock_frf Hz"
         }
-        if {$harmonics <= $dcblock_harmonic} {error "$vector has $harmonics harmonics, not $dcblock_harmonic"}
-        incr index 3
-        for {set row 0} {$row < $harmonics} {incr row} {
-            set fields [regexp -all -inline {\S+} [lindex $lines [incr index]]]
-            set where "line [expr {$index + 1}]"
-            if {[llength $fields] != 6} {error "$where: $vector row $row is cut or garbled"}
-            foreach field $fields {
-                if {![mixer::is_number $field]} {error "$where: $vector row $row holds '$field'"}
-            }
-            lassign $fields harmonic frequency magnitude phase
-            if {$harmonic != $row} {error "$where: $vector row $row is harmonic $harmonic"}
-            if {$row == $dcblock_harmonic} {
-                if {abs($frequency / $dcblock_frf - 1) > 1e-6} {
-                    error "$where: $vector harmonic $row is at $frequency Hz, not $dcblock_frf Hz"
-                }
-                if {$magnitude <= 0} {error "$where: $vector harmonic $row has no magnitude ($magnitude)"}
-                set found [list [expr {double($magnitude)}] [expr {double($phase)}]]
-            }
-        }
+        if {$magnitude <= 0} {error "$where: $vector harmonic $dcblock_harmonic has no magnitude ([format %g $magnitude])"}
+        set found [list $magnitude $phase]
     }
     if {![llength $found]} {error "no fourier table for $vector"}
     return $found

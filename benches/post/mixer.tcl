@@ -52,6 +52,31 @@ proc mixer::read_log {path} {
     return $text
 }
 
+# one fourier table from the line that names it: each row as frequency,
+# magnitude and phase (degrees), read strictly; returns the index of the
+# table's last line and the table
+proc mixer::fourier_table {lines index vector} {
+    set header [string trim [lindex $lines [incr index]]]
+    if {![regexp {^No\. Harmonics: (\d+),} $header -> harmonics]} {
+        error "line [expr {$index + 1}]: no harmonic count for $vector"
+    }
+    # a blank line, the column names and the rule come before the rows
+    incr index 3
+    set table {}
+    for {set row 0} {$row < $harmonics} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines [incr index]]]
+        set where "line [expr {$index + 1}]"
+        if {[llength $fields] != 6} {error "$where: $vector row $row is cut or garbled"}
+        foreach field $fields {
+            if {![mixer::is_number $field]} {error "$where: $vector row $row holds '$field'"}
+        }
+        lassign $fields harmonic frequency magnitude phase
+        if {$harmonic != $row} {error "$where: $vector row $row is harmonic $harmonic"}
+        dict set table $row [list [expr {double($frequency)}] [expr {double($magnitude)}] [expr {double($phase)}]]
+    }
+    list $index $table
+}
+
 # the fourier tables, the guard lines, the input level and the end marker,
 # each strictly: a table row that does not read as numbers is an error
 proc mixer::parse {text} {
@@ -70,24 +95,7 @@ proc mixer::parse {text} {
 
         if {[regexp {^Fourier analysis for (\S+):$} $line -> vector]} {
             if {[dict exists $result fourier $vector]} {error "$where: a second table for $vector"}
-            set header [string trim [lindex $lines [incr index]]]
-            if {![regexp {^No\. Harmonics: (\d+),} $header -> harmonics]} {
-                error "line [expr {$index + 1}]: no harmonic count for $vector"
-            }
-            # a blank line, the column names and the rule come before the rows
-            incr index 3
-            set table {}
-            for {set row 0} {$row < $harmonics} {incr row} {
-                set fields [regexp -all -inline {\S+} [lindex $lines [incr index]]]
-                set where "line [expr {$index + 1}]"
-                if {[llength $fields] != 6} {error "$where: $vector row $row is cut or garbled"}
-                foreach field $fields {
-                    if {![mixer::is_number $field]} {error "$where: $vector row $row holds '$field'"}
-                }
-                lassign $fields harmonic frequency magnitude phase
-                if {$harmonic != $row} {error "$where: $vector row $row is harmonic $harmonic"}
-                dict set table $row [list [expr {double($frequency)}] [expr {double($magnitude)}]]
-            }
+            lassign [mixer::fourier_table $lines $index $vector] index table
             dict set result fourier $vector $table
             continue
         }

@@ -26,8 +26,9 @@ rifqn IFQN VCM {rif}
 + cvbform=0 cvbw=20u cvbl=4u cvbng=4
 
 * dc block, with the series resistance of its array when rdc is given; the
-* resistor sits on the pin side, because a node between the cap and the off
-* switches has no dc path and stops the operating point at ss_cold
+* resistor sits on the pin side, where the rf source holds its far node, since
+* on the switch side its node between cap and resistor had a dc path only
+* through the off switches and the operating point at ss_cold did not converge
 .if (rdc == 0)
 cdcp RFP rf_p {cdc}
 cdcn RFN rf_n {cdc}
