@@ -1,22 +1,19 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# unit positions of each group, filled in mirrored pairs about the array's
-# centre so that every group has its centroid there
-proc shelf::cmim_groups {rows columns groups} {
-    set total [expr {$rows * $columns}]
-    set owner [lrepeat $total -1]
-    set pair 0
-    for {set position 0} {$position < $total} {incr position} {
-        if {[lindex $owner $position] >= 0} continue
-        set group [expr {$pair % $groups}]
-        lset owner $position $group
-        lset owner [expr {$total - 1 - $position}] $group
-        incr pair
+# group of each column, left to right: every group fills a block of columns in
+# the left half and the mirror of that block in the right half, so that every
+# group has its centroid at the array's centre and the groups nest, the
+# outermost first
+proc shelf::cmim_columns {groups per_group} {
+    set half {}
+    for {set group 0} {$group < $groups} {incr group} {
+        lappend half {*}[lrepeat [expr {$per_group / 2}] $group]
     }
-    return $owner
+    if {$groups == 1} {return [lrepeat $per_group 0]}
+    return [concat $half [lreverse $half]]
 }
 
-dict set shelf::defaults cmim_array {name cmim_array unit 5 units 2 groups 2 rows 2 track 0.3}
+dict set shelf::defaults cmim_array {name cmim_array unit 5 units 2 groups 2 rows 1 track 0.3 space 0.6}
 
 proc shelf::cmim_array {args} {
     set p [shelf::parameters cmim_array [dict get $shelf::defaults cmim_array] $args]
@@ -24,7 +21,7 @@ proc shelf::cmim_array {args} {
 
     # parameter checks
     shelf::need_name cmim_array name $name
-    foreach key {unit track} {set $key [shelf::need_number cmim_array $key [set $key]]}
+    foreach key {unit track space} {set $key [shelf::need_number cmim_array $key [set $key]]}
     foreach key {units groups rows} {shelf::need_count cmim_array $key [set $key] 1}
     foreach key {units groups rows} {set $key [scan [set $key] %d]}
     shelf::need_minimum cmim_array unit $unit 2.0
@@ -34,22 +31,23 @@ proc shelf::cmim_array {args} {
     shelf::need_step cmim_array unit $unit 0.01
     shelf::need_minimum cmim_array track $track 0.3
     shelf::need_step cmim_array track $track 0.01
-    set total [expr {$units * $groups}]
-    if {$total % $rows} {
-        error "cmim_array: rows $rows does not divide the $total units"
+    shelf::need_minimum cmim_array space $space 0.6
+    shelf::need_step cmim_array space $space 0.01
+    if {$units % $rows} {
+        error "cmim_array: rows $rows does not divide the $units units of a group"
     }
-    if {$groups > 1 && $units % 2} {
-        error "cmim_array: units $units is odd, so $groups groups cannot share one centroid"
+    set per_group [expr {$units / $rows}]
+    if {$groups > 1 && $per_group % 2} {
+        error "cmim_array: units $units make $per_group columns of $rows, an odd count, so $groups groups cannot share one centroid"
     }
-    set columns [expr {$total / $rows}]
-    set owner [shelf::cmim_groups $rows $columns $groups]
+    set owner [shelf::cmim_columns $groups $per_group]
+    set columns [llength $owner]
 
-    # drop and channel geometry
-    # each plate drops into the channel under its row, the top plate through
-    # a topvia1 pad at the left and the bottom plate through a metal5 tab at
-    # the right, and the channel holds one metal3 track for each port
+    # drop geometry at a column's end
+    # the top plate leaves through a topmetal1 tab and a topvia1 pad at the
+    # left, the bottom plate through a metal5 lug at the right, and both go on
+    # through via4 to metal4 stubs
     set plate [expr {$unit + 1.2}]
-    set pitch [expr {$plate + 0.6}]
     set pad [expr {max(0.62, $track)}]
     set tab [expr {max(1.64, $pad + 0.64)}]
     set lug [expr {max(0.5, $track)}]
@@ -59,10 +57,19 @@ proc shelf::cmim_array {args} {
     if {$tab_x + $tab / 2.0 + $pad / 2.0 + 0.6 + $lug > $plate + 1e-9 || $tab_x + $tab > 0.6 + $unit + 1e-9} {
         error "cmim_array: track $track um does not fit beside a $unit um unit"
     }
-    set tracks [expr {2 * $groups}]
-    set track_pitch [expr {$track + 0.5}]
-    set band [expr {$plate + 0.6 + $pad + $tracks * $track_pitch + 0.5}]
-    set width [expr {$columns * $pitch - 0.6}]
+    set track_pitch [expr {$track + $space}]
+    set height [expr {$rows * $unit + ($rows - 1) * 1.8 + 1.2}]
+
+    # column positions, spaced wider between groups
+    set lefts {}
+    set left 0.0
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$column > 0} {
+            set apart [expr {[lindex $owner $column] != [lindex $owner $column-1]}]
+            set left [expr {$left + $plate + ($apart ? $space : 0.6)}]
+        }
+        lappend lefts $left
+    }
 
     # one unit from the kit generator, placed as instances and flattened
     # guard stays 0, because a guard ring makes the kit draw a cap_rfcmim
@@ -71,10 +78,10 @@ proc shelf::cmim_array {args} {
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
         [list w $unit l $unit nx 1 ny 1 guard 0 doports 0]]
     load ${name}_placed
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set cx [shelf::snap [expr {$column * $pitch + $plate / 2.0}]]
-            set cy [shelf::snap [expr {-$row * $band - $plate / 2.0}]]
+    foreach left $lefts {
+        for {set row 0} {$row < $rows} {incr row} {
+            set cx [shelf::snap [expr {$left + $plate / 2.0}]]
+            set cy [shelf::snap [expr {-$row * ($unit + 1.8) - $plate / 2.0}]]
             getcell ${name}_unit child 0 0 parent ${cx}um ${cy}um
         }
     }
@@ -82,80 +89,83 @@ proc shelf::cmim_array {args} {
     load $name
     foreach cell [list ${name}_unit ${name}_placed] {cellname delete $cell}
 
-    # drops, with their via4 areas kept for the stubs
-    # magic cuts vias from a contact area only where the area holds the cut
-    # and its border, so topvia1 areas are at least 0.62 um and the via3 and
-    # via4 areas sit 0.05 um inside their metals
-    set stubs {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set bottom [expr {-$row * $band - $plate}]
-        set pad_y [expr {$bottom - 0.6 - $pad / 2.0}]
-        set pad_y1 [expr {$pad_y - $pad / 2.0}]
-        set pad_y2 [expr {$pad_y + $pad / 2.0}]
-        for {set column 0} {$column < $columns} {incr column} {
-            set group [expr {[lindex $owner [expr {$row * $columns + $column}]] + 1}]
-            set left [expr {$column * $pitch}]
-            set right [expr {$left + $plate}]
-            set plus_x [expr {$left + $tab_x + $tab / 2.0}]
-
-            shelf::rect m6 [expr {$left + $tab_x}] [expr {$pad_y1 - 0.32}] [expr {$left + $tab_x + $tab}] [expr {$bottom + 0.9}]
-            shelf::rect via5 [expr {$plus_x - $pad / 2.0}] $pad_y1 [expr {$plus_x + $pad / 2.0}] $pad_y2
-            shelf::rect m5 [expr {$right - $lug}] $pad_y1 $right [expr {$bottom + 0.1}]
-
-            set plus [list [expr {$plus_x - $pad / 2.0 + 0.05}] [expr {$pad_y1 + 0.05}] \
-                           [expr {$plus_x + $pad / 2.0 - 0.05}] [expr {$pad_y2 - 0.05}]]
-            set minus [list [expr {$right - $lug + 0.05}] [expr {$pad_y1 + 0.05}] \
-                            [expr {$right - 0.05}] [expr {$pad_y2 - 0.05}]]
-            foreach {side area} [list PLUS $plus MINUS $minus] {
-                shelf::rect via4 {*}$area
-                lappend stubs [list $row $side$group $area]
-            }
+    # one bottom plate and one top plate a column
+    # the topmetal1 bridges cross the mim gap over the column's own metal5
+    set top_width [expr {max($unit - 0.4, 1.64)}]
+    foreach left $lefts {
+        shelf::rect m5 $left -$height [expr {$left + $plate}] 0
+        set x1 [expr {$left + 0.6 + ($unit - $top_width) / 2.0}]
+        for {set row 1} {$row < $rows} {incr row} {
+            set above [expr {-($row - 1) * ($unit + 1.8) - 0.6 - $unit + 0.2}]
+            shelf::rect m6 $x1 [expr {$above - 2.2}] [expr {$x1 + $top_width}] [expr {$above + 1.0}]
         }
     }
 
-    # metal3 tracks, metal4 stubs down to them, and metal4 buses at the sides,
-    # PLUS on the left and MINUS on the right
-    set nets {}
-    for {set group 1} {$group <= $groups} {incr group} {lappend nets PLUS$group MINUS$group}
-    set index 0
-    foreach net $nets {
-        regexp {^([A-Z]+)([0-9]+)$} $net -> side group
-        set offset [expr {0.6 + $track / 2.0 + ($group - 1) * $track_pitch}]
-        set bus_x [expr {$side eq "PLUS" ? -$offset : $width + $offset}]
-        set bus_x1 [expr {$bus_x - $track / 2.0}]
-        set bus_x2 [expr {$bus_x + $track / 2.0}]
-        set bus_ys {}
-        for {set row 0} {$row < $rows} {incr row} {
-            set mine [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $stubs $row] $net]
-            if {![llength $mine]} continue
-            set pad_y1 [lindex $mine 0 2 1]
-            set track_y2 [expr {$pad_y1 - 0.55 - $index * $track_pitch}]
-            set track_y1 [expr {$track_y2 - $track}]
-            set xs [list $bus_x1 $bus_x2]
-            foreach stub $mine {
+    # drops at the end of each column, even groups at the top and odd groups at
+    # the bottom, so that no two neighbouring groups share a row of tracks
+    # depth is measured outwards from the column's plate edge
+    set stubs {}
+    foreach left $lefts group $owner {
+        set group [expr {$group + 1}]
+        set edge [expr {$group % 2 ? 1 : -1}]
+        set base [expr {$edge > 0 ? 0.0 : -$height}]
+        set right [expr {$left + $plate}]
+        set plus_x [expr {$left + $tab_x + $tab / 2.0}]
+        set y [list apply {{base edge depth} {expr {$base + $edge * $depth}}} $base $edge]
+
+        shelf::rect m6 [expr {$left + $tab_x}] [{*}$y [expr {0.6 + $pad + 0.32}]] [expr {$left + $tab_x + $tab}] [{*}$y -0.9]
+        shelf::rect via5 [expr {$plus_x - $pad / 2.0}] [{*}$y 0.6] [expr {$plus_x + $pad / 2.0}] [{*}$y [expr {0.6 + $pad}]]
+        shelf::rect m5 [expr {$right - $lug}] [{*}$y [expr {0.6 + $pad}]] $right [{*}$y -0.1]
+
+        foreach {side x1 x2} [list PLUS [expr {$plus_x - $pad / 2.0}] [expr {$plus_x + $pad / 2.0}] \
+                                   MINUS [expr {$right - $lug}] $right] {
+            set area [list [expr {$x1 + 0.05}] [{*}$y 0.65] [expr {$x2 - 0.05}] [{*}$y [expr {0.55 + $pad}]]]
+            shelf::rect via4 {*}$area
+            lappend stubs [list $side$group $edge $area]
+        }
+    }
+
+    # metal3 tracks outside each end, the innermost group nearest the array,
+    # and metal4 stubs out to them
+    set ports {}
+    foreach edge {1 -1} {
+        set base [expr {$edge > 0 ? 0.0 : -$height}]
+        set nets {}
+        for {set group $groups} {$group >= 1} {incr group -1} {
+            if {($group % 2 ? 1 : -1) == $edge} {lappend nets PLUS$group MINUS$group}
+        }
+        set depth [expr {0.6 + $pad + 0.55}]
+        foreach net $nets {
+            set near [expr {$base + $edge * $depth}]
+            set far [expr {$base + $edge * ($depth + $track)}]
+            set track_y1 [expr {min($near, $far)}]
+            set track_y2 [expr {max($near, $far)}]
+            set xs {}
+            foreach stub [lsearch -all -inline -index 0 $stubs $net] {
                 lassign [lindex $stub 2] x1 y1 x2 y2
                 lappend xs $x1 $x2
-                shelf::rect metal4 [expr {$x1 - 0.05}] $track_y1 [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+                set pad_edge [expr {$edge > 0 ? $y1 - 0.05 : $y2 + 0.05}]
+                shelf::rect metal4 [expr {$x1 - 0.05}] [expr {min($pad_edge, $track_y1)}] \
+                    [expr {$x2 + 0.05}] [expr {max($pad_edge, $track_y2)}]
                 shelf::rect via3 $x1 [expr {$track_y1 + 0.05}] $x2 [expr {$track_y2 - 0.05}]
             }
+            # a track of one stub is stretched to the 0.144 um2 minimum area (M3.d)
             set xs [lsort -real $xs]
-            shelf::rect metal3 [lindex $xs 0] $track_y1 [lindex $xs end] $track_y2
-            shelf::rect via3 [expr {$bus_x1 + 0.05}] [expr {$track_y1 + 0.05}] [expr {$bus_x2 - 0.05}] [expr {$track_y2 - 0.05}]
-            lappend bus_ys $track_y1 $track_y2
+            set x1 [lindex $xs 0]
+            set x2 [expr {max([lindex $xs end], $x1 + 0.6)}]
+            shelf::rect metal3 $x1 $track_y1 $x2 $track_y2
+            dict set ports $net [list $x1 $track_y1 $x2 $track_y2]
+            set depth [expr {$depth + $track_pitch}]
         }
-        # a bus of one track is stretched up to the 0.144 um2 minimum area (M4.d)
-        set bus_ys [lsort -real $bus_ys]
-        set bus_y2 [expr {max([lindex $bus_ys end], [lindex $bus_ys 0] + 0.6)}]
-        dict set buses $net [list $bus_x1 [lindex $bus_ys 0] $bus_x2 $bus_y2]
-        shelf::rect metal4 {*}[dict get $buses $net]
-        incr index
     }
 
-    # ports on the buses
+    # ports on the tracks
     set index 1
-    foreach net $nets {
-        shelf::pin $net metal4 {*}[dict get $buses $net] $index
-        incr index
+    for {set group 1} {$group <= $groups} {incr group} {
+        foreach net [list PLUS$group MINUS$group] {
+            shelf::pin $net metal3 {*}[dict get $ports $net] $index
+            incr index
+        }
     }
     return $name
 }

@@ -15,7 +15,7 @@ set shelf::library {
     rppd_array_vb   {rppd_array name rppd_array_vb count 1 w 0.5 l 100 dummies 1}
     rppd_array_min  {rppd_array name rppd_array_min count 1 w 0.5 l 0.5 dummies 1}
     cmim_array      {cmim_array name cmim_array}
-    cmim_array_cc   {cmim_array name cmim_array_cc unit 4.44 units 4 groups 4 rows 4 track 1}
+    cmim_array_cc   {cmim_array name cmim_array_cc unit 4.44 units 4 groups 4 rows 2 track 1 space 2.5}
     cmim_array_dc   {cmim_array name cmim_array_dc unit 15.76 units 4 groups 2 rows 2 track 2}
     cmim_array_min  {cmim_array name cmim_array_min unit 2}
 }

@@ -159,44 +159,62 @@ def move(shape, dx, dy):
     shape.transform(db.Trans(dx, dy))
 
 
-def move_row(layout, top, row, dy):
-    heights = sorted({shape.bbox().center().y for shape in units(layout, top)}, reverse=True)
-    for shape in units(layout, top):
-        if shape.bbox().center().y == heights[row]:
-            move(shape, 0, dy)
+def column(layout, top, index):
+    lefts = sorted({shape.bbox().left for shape in units(layout, top)})
+    return [shape for shape in units(layout, top) if shape.bbox().left == lefts[index]]
+
+
+def move_column(layout, top, index, dx):
+    for shape in column(layout, top, index):
+        move(shape, dx, 0)
+
+
+def cut_bridge(layout, top, index):
+    """Cut the topmetal1 between the first two units of a column, so the lower one loses its top plate."""
+    upper, lower = column(layout, top, index)[:2]
+    gap = db.Box(upper.bbox().left - 1000, lower.bbox().top + 400,
+                 upper.bbox().right + 1000, upper.bbox().bottom - 400)
+    layer = layout.layer(*readback.TOPMETAL1)
+    kept = db.Region(top.shapes(layer)) - db.Region(gap)
+    top.shapes(layer).clear()
+    top.shapes(layer).insert(kept)
 
 
 def top_plate_drop(layout, top, unit):
-    """The via3 and the metal4 stub and metal3 track that take a unit's top plate to its bus."""
+    """The via3 cuts, metal4 stub and metal3 track that take a unit's column's top plate to its track."""
     box = unit.bbox()
-    pads = [shape.bbox() for shape in boxes(layout, top, readback.TOPVIA1)
-            if box.left < shape.bbox().center().x < box.right and shape.bbox().top < box.bottom]
-    pad = max(pads, key=lambda other: other.top).center()
+    pad = next(shape.bbox().center() for shape in boxes(layout, top, readback.TOPVIA1)
+               if box.left < shape.bbox().center().x < box.right)
     stub = containing(layout, top, readback.METAL4, pad)
-    via = next(shape for shape in boxes(layout, top, readback.VIA3) if stub.bbox().contains(shape.bbox().center()))
-    track = containing(layout, top, readback.METAL3, via.bbox().center())
-    return via, stub, track
+    vias = [shape for shape in boxes(layout, top, readback.VIA3) if stub.bbox().contains(shape.bbox().center())]
+    track = containing(layout, top, readback.METAL3, vias[0].bbox().center())
+    return vias, stub, track
 
 
-def exchange_top_plates(layout, top):
-    first, second = units(layout, top)[:2]
-    drops = [top_plate_drop(layout, top, unit) for unit in (first, second)]
-    targets = [(drop[0].bbox().center(), drop[2]) for drop in drops]
-    for (via, stub, _), (centre, track) in zip(drops, reversed(targets)):
-        x = via.bbox().center().x
-        via.transform(db.Trans(0, centre.y - via.bbox().center().y))
+def exchange_top_plates(layout, top, first, second):
+    """Move the top-plate vias of two columns that drop at one end onto each other's track."""
+    row = units(layout, top)
+    drops = [top_plate_drop(layout, top, row[index]) for index in (first, second)]
+    targets = [(drop[0][0].bbox().center().y, drop[2]) for drop in drops]
+    for (vias, stub, _), (height, track) in zip(drops, reversed(targets)):
+        shift = height - vias[0].bbox().center().y
+        for via in vias:
+            via.transform(db.Trans(0, shift))
+        x1 = min(via.bbox().left for via in vias)
+        x2 = max(via.bbox().right for via in vias)
         box = stub.bbox()
-        stub.box = db.Box(box.left, min(box.bottom, centre.y - 150), box.right, box.top)
+        stub.box = db.Box(box.left, min(box.bottom, height - 500), box.right, max(box.top, height + 500))
         box = track.bbox()
-        track.box = db.Box(min(box.left, x - 200), box.bottom, max(box.right, x + 200), box.top)
+        track.box = db.Box(min(box.left, x1 - 100), box.bottom, max(box.right, x2 + 100), box.top)
 
 
-def short_buses(layout, top, first, second):
-    one = containing(layout, top, readback.METAL4, texts(layout, top, 50, first)[0].text.trans.disp).bbox()
-    other = containing(layout, top, readback.METAL4, texts(layout, top, 50, second)[0].text.trans.disp).bbox()
-    bottom = max(one.bottom, other.bottom)
-    shapes(layout, top, readback.METAL4).insert(
-        db.Box(min(one.left, other.left), bottom, max(one.right, other.right), bottom + 400))
+def short_tracks(layout, top, first, second):
+    one = containing(layout, top, readback.METAL3, texts(layout, top, 30, first)[0].text.trans.disp).bbox()
+    other = containing(layout, top, readback.METAL3, texts(layout, top, 30, second)[0].text.trans.disp).bbox()
+    # the later start lies inside the longer track
+    left = max(one.left, other.left)
+    shapes(layout, top, readback.METAL3).insert(
+        db.Box(left, min(one.bottom, other.bottom), left + 400, max(one.top, other.top)))
 
 
 CMIM = [
@@ -208,16 +226,17 @@ CMIM = [
     ("cmim_unit_left_past", lambda l, t: move(units(l, t)[1], -15, 0)),
     ("cmim_unit_down_at", lambda l, t: move(units(l, t)[0], 0, -5)),
     ("cmim_unit_down_past", lambda l, t: move(units(l, t)[0], 0, -10)),
-    ("cmim_top_plates_exchanged", exchange_top_plates),
-    ("cmim_plus_buses_shorted", lambda l, t: short_buses(l, t, "PLUS1", "PLUS2")),
-    ("cmim_label_deleted", lambda l, t: erase_label(l, t, 50, "MINUS2")),
+    ("cmim_plus_tracks_shorted", lambda l, t: short_tracks(l, t, "PLUS1", "PLUS2")),
+    ("cmim_label_deleted", lambda l, t: erase_label(l, t, 30, "MINUS2")),
     ("cmim_pblock_added", lambda l, t: shapes(l, t, readback.PBLOCK).insert(units(l, t)[0].bbox())),
 ]
 
 CMIM_CC = [
-    ("cmim_cc_row_down_at", lambda l, t: move_row(l, t, 1, -20)),
-    ("cmim_cc_row_down_past", lambda l, t: move_row(l, t, 1, -25)),
-    ("cmim_cc_row_up_past", lambda l, t: move_row(l, t, 2, 25)),
+    ("cmim_cc_column_right_at", lambda l, t: move_column(l, t, 1, 10)),
+    ("cmim_cc_column_right_past", lambda l, t: move_column(l, t, 1, 15)),
+    ("cmim_cc_column_left_past", lambda l, t: move_column(l, t, 2, -15)),
+    ("cmim_cc_top_plates_exchanged", lambda l, t: exchange_top_plates(l, t, 0, 2)),
+    ("cmim_cc_bridge_cut", lambda l, t: cut_bridge(l, t, 0)),
 ]
 
 SOURCES = (("rppd_array.gds", RPPD), ("cmim_array.gds", CMIM), ("cmim_array_cc.gds", CMIM_CC))

@@ -260,7 +260,7 @@ def check_cmim(layout, top, units, groups, rows):
     elif any(size != total // rows for size in sizes):
         problems.append("rows hold %s units, not %d each" % (sizes, total // rows))
 
-    # plate nets through the metal stack down to the buses
+    # plate nets through the metal stack down to the tracks
     layers = {name: layout.layer(*pair) for name, pair in (
         ("TopMetal1", TOPMETAL1), ("TopVia1", TOPVIA1), ("Metal5", METAL5), ("Via4", VIA4),
         ("Metal4", METAL4), ("Via3", VIA3), ("Metal3", METAL3))}
@@ -268,7 +268,7 @@ def check_cmim(layout, top, units, groups, rows):
                    ("Via4", "Metal4"), ("Metal4", "Via3"), ("Via3", "Metal3")]
     nets = Nets(layout, top, layers, connections)
     ports = ["%s%d" % (side, group) for group in range(1, groups + 1) for side in ("PLUS", "MINUS")]
-    owners, found = port_nets(layout, top, nets, {50: "Metal4"}, ports)
+    owners, found = port_nets(layout, top, nets, {30: "Metal3"}, ports)
     problems += found
     named = {}
     for port, net in owners.items():

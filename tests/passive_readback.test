@@ -62,22 +62,23 @@ foreach {mutant status says} {
     cmim_unit_wider_at         0 ok
     cmim_unit_wider_past       1 {MIM unit at (3.105, -3.100) is 5.010 x 5.000 um, not square}
     cmim_unit_right_at         0 ok
-    cmim_unit_right_past       1 {group 1 centroid is off the array centre by 0.00750 um in x}
+    cmim_unit_right_past       1 {group 2 centroid is off the array centre by -0.00700 um in x}
     cmim_unit_left_past        1 {group 2 centroid is off the array centre by -0.00750 um in x}
     cmim_unit_down_at          0 ok
-    cmim_unit_down_past        1 {units sit in 3 rows, not 2}
-    cmim_top_plates_exchanged  1 {MIM unit at (3.100, -3.100) has its top plate on PLUS2 and its bottom plate on MINUS1}
-    cmim_plus_buses_shorted    1 {ports PLUS1 and PLUS2 share one net}
+    cmim_unit_down_past        1 {units sit in 2 rows, not 1}
+    cmim_plus_tracks_shorted   1 {ports PLUS1 and PLUS2 share one net}
     cmim_label_deleted         1 {port MINUS2 has no label}
     cmim_pblock_added          1 {PWell:block (46/21) is drawn, which makes the MIM a cap_rfcmim}
-    cmim_cc_row_down_at        0 ok
-    cmim_cc_row_down_past      1 {group 1 centroid is off the array centre by -0.00625 um in y}
-    cmim_cc_row_up_past        1 {group 4 centroid is off the array centre by 0.00625 um in y}
+    cmim_cc_column_right_at    0 ok
+    cmim_cc_column_right_past  1 {group 2 centroid is off the array centre by 0.00750 um in x}
+    cmim_cc_column_left_past   1 {group 3 centroid is off the array centre by -0.00750 um in x}
+    cmim_cc_top_plates_exchanged 1 {MIM unit at (2.820, -2.820) has its top plate on PLUS3 and its bottom plate on MINUS1}
+    cmim_cc_bridge_cut         1 {MIM unit at (2.820, -9.060) has its top plate on no port and its bottom plate on MINUS1}
 } {
     switch -glob $mutant {
         rppd_*    {set counts {rppd 4 1}}
-        cmim_cc_* {set counts {cmim 4 4 4}}
-        default   {set counts {cmim 2 2 2}}
+        cmim_cc_* {set counts {cmim 4 4 2}}
+        default   {set counts {cmim 2 2 1}}
     }
     test passive-readback-$mutant "damaged array $mutant" -body {
         set path [file join $passive_folder $mutant.gds]
@@ -96,7 +97,7 @@ test passive-readback-mutants-written {every mutant file is written and marked a
         close $handle
     }
     list [llength $files] $marked
-} -result {33 33}
+} -result {34 34}
 
 test passive-readback-rppd-wrong-count {an rppd array read with the wrong count fails} -body {
     passive_readback rppd [file join $::root build gds rppd_array.gds] 5 1
@@ -114,16 +115,16 @@ test passive-readback-rppd-zero-dummies {an rppd array read with no dummies cann
 } -result 2
 
 test passive-readback-cmim-wrong-units {a MIM array read with the wrong unit count fails} -body {
-    passive_readback cmim [file join $::root build gds cmim_array.gds] 3 2 2
+    passive_readback cmim [file join $::root build gds cmim_array.gds] 3 2 1
 } -result {1 {4 MIM units, not 6}}
 
 test passive-readback-cmim-wrong-groups {a MIM array read as four groups of one fails} -body {
-    lindex [passive_readback cmim [file join $::root build gds cmim_array.gds] 1 4 2] 0
+    lindex [passive_readback cmim [file join $::root build gds cmim_array.gds] 1 4 1] 0
 } -result 1
 
 test passive-readback-cmim-wrong-rows {a MIM array read with the wrong row count fails} -body {
-    passive_readback cmim [file join $::root build gds cmim_array.gds] 2 2 1
-} -result {1 {units sit in 2 rows, not 1}}
+    passive_readback cmim [file join $::root build gds cmim_array.gds] 2 2 2
+} -result {1 {units sit in 1 rows, not 2}}
 
 test passive-readback-wrong-kind {an rppd array read as a MIM array fails} -body {
     passive_readback cmim [file join $::root build gds rppd_array.gds] 2 2 2

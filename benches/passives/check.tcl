@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] study bench.tcl]
+source [file join [file dirname [file normalize [info script]]] coupling.tcl]
 
 namespace eval passives {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -33,9 +34,25 @@ namespace eval passives {
         cmim_array_dc  {cdc capacitance}
     }
     variable units {resistance ohm capacitance fF width um length um}
+
+    # coupling limit in fF for every pair of groups of a cell
+    variable coupling_limits {cmim_array_cc 2}
+
+    # a cell whose group holds area_capacitance fF or more from the formula may
+    # take at most area_limit times its MIM area; the plate floor packs the
+    # units at mim_spacing um from MIM to MIM
+    variable area_limit 2
+    variable area_capacitance 200
+    variable mim_spacing 1.8
+
+    # magic's lambda in the ihp-sg13g2 tech, in um
+    variable lambda 0.01
+
     variable figure_header {Cell Figure Extracted Formula {Deviation (%)} Result}
     variable size_header {Cell Quantity Sizing Cell {Deviation (%)} Result}
     variable series_header {Cell {C1 (fF)} {Series resistance (ohm)} Q}
+    variable coupling_header {Cell Groups {Coupling (fF)} {Largest net pair} {Largest pair (fF)} {Limit (fF)} Result}
+    variable area_header {Cell {Cell area (um2)} {MIM area (um2)} {Cell / MIM} {Plate floor (um2)} {Cell / floor} {Group C (fF)} Result}
 }
 
 proc passives::read_text {path} {
@@ -264,6 +281,111 @@ proc passives::measure {kind cell netlist expected folder} {
     dict get [passives::run $kind $cell $netlist $expected $folder] figure
 }
 
+# coupling rows of one cap array, and whether a pair is over the cell's limit
+proc passives::coupling_rows {cell netlist groups} {
+    variable coupling_limits
+    set found [coupling::read_netlist $netlist $groups]
+    if {[dict get $found cell] ne $cell} {error "$netlist defines [dict get $found cell], not $cell"}
+    set limit [expr {[dict exists $coupling_limits $cell] ? [dict get $coupling_limits $cell] : ""}]
+    set rows {}
+    set failed 0
+    dict for {pair figures} [dict get $found pairs] {
+        set total [dict get $figures total]
+        lassign [coupling::largest [dict get $figures parts]] name most
+        if {$limit eq ""} {
+            set verdict -
+        } elseif {$total <= $limit} {
+            set verdict pass
+        } else {
+            set verdict fail
+            set failed 1
+        }
+        lappend rows [list $cell [join $pair " and "] [format %.3f $total] $name [format %.3f $most] \
+            [expr {$limit eq "" ? "none" : $limit}] $verdict]
+    }
+    list $rows $failed
+}
+
+# bounding box of the paint of a flat magic layout, in um2
+proc passives::cell_area {path} {
+    variable lambda
+    set lines [split [passives::read_text $path] \n]
+    if {[lindex $lines 0] ne "magic"} {error "$path is not a magic layout"}
+    set tech ""
+    set scale 1.0
+    set layer ""
+    set box {}
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            "" - magic - timestamp - rlabel - flabel - port - string {}
+            tech {set tech [lindex $fields 1]}
+            magscale {
+                lassign [lrange $fields 1 end] numerator denominator
+                if {[llength $fields] != 3 || ![regexp {^[1-9][0-9]*$} $numerator] || ![regexp {^[1-9][0-9]*$} $denominator]} {
+                    error "$path line $number: cannot read '$line'"
+                }
+                set scale [expr {double($numerator) / $denominator}]
+            }
+            << {
+                set layer [lindex $fields 1]
+                if {$layer eq "end"} {set ended 1}
+            }
+            rect - tri {
+                # drc areas and errors are no part of the cell
+                if {$layer eq "checkpaint" || [string match error_* $layer]} continue
+                set corners [lrange $fields 1 4]
+                if {[llength $fields] < 5 || [llength [lsearch -all -regexp -not $corners {^-?[0-9]+$}]]} {
+                    error "$path line $number: cannot read '$line'"
+                }
+                lassign $corners x1 y1 x2 y2
+                if {![llength $box]} {set box $corners}
+                lassign $box left bottom right top
+                set box [list [expr {min($left, $x1, $x2)}] [expr {min($bottom, $y1, $y2)}] \
+                    [expr {max($right, $x1, $x2)}] [expr {max($top, $y1, $y2)}]]
+            }
+            use {error "$path line $number: the layout holds subcells, which are not read"}
+            default {error "$path line $number: cannot read '$line'"}
+        }
+    }
+    if {$tech ne "ihp-sg13g2"} {error "$path is drawn in tech '$tech', not ihp-sg13g2"}
+    if {!$ended} {error "$path has no end line, the file is cut short"}
+    if {![llength $box]} {error "$path holds no paint"}
+    lassign $box left bottom right top
+    set step [expr {$lambda * $scale}]
+    expr {($right - $left) * $step * ($top - $bottom) * $step}
+}
+
+# area row of one cap array, and whether it is over the area limit
+proc passives::area_row {cell parameters layout} {
+    variable area_limit
+    variable area_capacitance
+    variable mim_spacing
+    dict with parameters {}
+    set area [passives::cell_area $layout]
+    set plates [expr {$units * $groups}]
+    set mim [expr {$plates * double($unit) * $unit}]
+    set floor [expr {$plates * ($unit + $mim_spacing) ** 2}]
+    set capacitance [passives::formula $parameters]
+    set failed 0
+    # the margin of 1e-9 keeps an area exactly at the limit from failing on
+    # rounding of the products in um2
+    if {$capacitance < $area_capacitance} {
+        set verdict -
+    } elseif {$area <= $area_limit * $mim * (1 + 1e-9)} {
+        set verdict pass
+    } else {
+        set verdict fail
+        set failed 1
+    }
+    set row [list $cell [format %.2f $area] [format %.2f $mim] [format %.3f [expr {$area / $mim}]] \
+        [format %.2f $floor] [format %.3f [expr {$area / $floor}]] [format %.2f $capacitance] $verdict]
+    list $row $failed
+}
+
 proc passives::deviation {value reference} {
     expr {100.0 * ($value - $reference) / $reference}
 }
@@ -281,7 +403,7 @@ proc passives::markdown {header rows} {
     join $lines \n
 }
 
-proc passives::report {path command figures sizes series} {
+proc passives::report {path command figures sizes series couplings areas} {
     variable step
     variable frequency
     variable rf
@@ -292,6 +414,11 @@ proc passives::report {path command figures sizes series} {
     variable area_cap
     variable edge_cap
     variable width_offset
+    variable coupling_limits
+    variable area_limit
+    variable area_capacitance
+    variable mim_spacing
+    set limited [join [lmap {cell most} $coupling_limits {string cat "`$cell` ($most fF)"}] ", "]
     set text "Generated by `$command` in the repository root, do not edit.
 
 # Passive arrays against the formulas
@@ -313,6 +440,18 @@ The block-size cells must hold the sizes of `mixer/sizes.tcl` within $size_limit
 The series resistance of group 1 is the real part of the impedance at PLUS1 at [format %g [expr {$rf / 1e9}]] GHz, with every other port at 0 V, and Q is 1 / (2 pi f C R). It is the wiring and via resistance of both plates, which the track width of the generator sets. No limit applies to it.
 
 [passives::markdown $passives::series_header $series]
+
+## Coupling between groups
+
+Group i of a cmim array holds the nets PLUSi and MINUSi. Every node of the extracted netlist belongs to the port named before its first double underscore, or to the substrate, and the coupling of two groups is the sum of every capacitor between a net of one and a net of the other. The largest net pair is the one of the four (PLUS or MINUS of one group to PLUS or MINUS of the other) that carries most of it. A node on neither, a line that cannot be read or a netlist without capacitors stops the check. Every pair of groups must stay at or below the limit of its cell, $limited, and a pair over it fails the check. The other cells have no limit.
+
+[passives::markdown $passives::coupling_header $couplings]
+
+## Cell area
+
+The cell area is the bounding box of the paint in `build/mag`, which is the figure that signoff reports as CELL.area_um2 for these cells. The MIM area of n units of side s in g groups is n g s^2, and the plate floor n g (s + $mim_spacing)^2 is the area that the units alone take at the minimum spacing of $mim_spacing um from MIM to MIM. A cell whose group capacitance from the formula above is $area_capacitance fF or more must take at most $area_limit times its MIM area, and a larger cell fails the check. Smaller cells are listed without a limit.
+
+[passives::markdown $passives::area_header $areas]
 "
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -333,6 +472,7 @@ proc passives::main {arguments} {
     set options [dict create -library [file join $root cells library.tcl] \
         -sizes [file join $root mixer sizes.tcl] \
         -netlists [file join $root build extracted] \
+        -layouts [file join $root build mag] \
         -build [file join $root build passives] \
         -report ""]
     set command [list tclsh benches/passives/check.tcl]
@@ -341,7 +481,7 @@ proc passives::main {arguments} {
         set arguments [lassign $arguments word]
         if {[string match -* $word]} {
             if {![dict exists $options $word] || ![llength $arguments]} {
-                puts "usage: check.tcl ?-library file? ?-sizes file? ?-netlists folder? ?-build folder? ?-report file? ?cell ...?"
+                puts "usage: check.tcl ?-library file? ?-sizes file? ?-netlists folder? ?-layouts folder? ?-build folder? ?-report file? ?cell ...?"
                 return 2
             }
             set arguments [lassign $arguments value]
@@ -360,6 +500,8 @@ proc passives::main {arguments} {
     set figures {}
     set size_rows {}
     set series_rows {}
+    set coupling_rows {}
+    set area_rows {}
 
     # cells and their calls
     if {[catch {passives::load_library [dict get $options -library]} library]} {
@@ -408,6 +550,30 @@ proc passives::main {arguments} {
             [passives::percent $deviation] [expr {$pass ? "pass" : "fail"}]]
     }
 
+    # coupling and area of the cap arrays
+    # a missing netlist is already listed by the simulation above
+    dict for {cell parameters} $calls {
+        if {[dict get $parameters kind] ne "capacitor"} continue
+        set netlist [file join [dict get $options -netlists] $cell.spice]
+        if {[file isfile $netlist]} {
+            if {[catch {passives::coupling_rows $cell $netlist [dict get $parameters groups]} found]} {
+                lappend problems "$cell: $found"
+            } else {
+                lappend coupling_rows {*}[lindex $found 0]
+                if {[lindex $found 1]} {set failed 1}
+            }
+        }
+        set layout [file join [dict get $options -layouts] $cell.mag]
+        if {![file isfile $layout]} {
+            lappend problems "$cell: no layout $layout"
+        } elseif {[catch {passives::area_row $cell $parameters $layout} found]} {
+            lappend problems "$cell: $found"
+        } else {
+            lappend area_rows [lindex $found 0]
+            if {[lindex $found 1]} {set failed 1}
+        }
+    }
+
     # block sizes against the sizing study
     set sized_cells {}
     foreach cell [dict keys $sized] {
@@ -444,9 +610,15 @@ proc passives::main {arguments} {
     puts [passives::markdown $passives::size_header $size_rows]
     puts ""
     puts [passives::markdown $passives::series_header $series_rows]
+    puts ""
+    puts [passives::markdown $passives::coupling_header $coupling_rows]
+    puts ""
+    puts [passives::markdown $passives::area_header $area_rows]
     foreach problem $problems {puts "cannot run: $problem"}
     if {[llength $problems]} {return 2}
-    if {$report ne ""} {passives::report $report [join $command] $figures $size_rows $series_rows}
+    if {$report ne ""} {
+        passives::report $report [join $command] $figures $size_rows $series_rows $coupling_rows $area_rows
+    }
     return $failed
 }
 

@@ -1,0 +1,9 @@
+# the block sizes that the planted cells are checked against
+namespace eval sizes {
+    variable cc 121.1
+    variable rb 23120
+    variable cdc 1500
+    variable rif 20000
+    variable vb_rw 0.5
+    variable vb_rl 100
+}

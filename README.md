@@ -42,7 +42,7 @@ Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CEL
 | rppd_array_rif | `count 4 w 0.5 l 39.11 dummies 1` | four IF bias resistors of 20 kohm |
 | rppd_array_vb | `count 1 w 0.5 l 100 dummies 1` | the VB feed, 0.5 by 100 um |
 | cmim_array | `shelf::cmim_array` with its defaults | two caps of two 5 um units |
-| cmim_array_cc | `unit 4.44 units 4 groups 4 rows 4 track 1` | four LO coupling caps of 121 fF |
+| cmim_array_cc | `unit 4.44 units 4 groups 4 rows 2 track 1 space 2.5` | four LO coupling caps of 121 fF |
 | cmim_array_dc | `unit 15.76 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 1.5 pF |
 | rppd_array_min | `count 1 w 0.5 l 0.5 dummies 1` | the smallest bar |
 | cmim_array_min | `unit 2` | the default array with the smallest unit |
@@ -96,7 +96,7 @@ Three traps of the kit are handled in the generator. Magic writes rppd without E
 
 ### cmim_array
 
-Equal cap_cmim units in a grid, grouped into capacitors whose centroids all sit at the centre of the grid. Units are given to groups in pairs mirrored through the centre, so a capacitor of more than one group needs an even number of units. Each row has a routing channel under it. The top plate of each unit drops on TopMetal1 through a TopVia1 pad to Metal4, and the bottom plate through a Metal5 tab and Via4. Metal4 stubs take both down to one Metal3 track for each port, and the tracks join Metal4 buses at the sides, PLUS on the left and MINUS on the right. The units are drawn with `guard 0`, because a guard ring turns the kit's cap_cmim into a cap_rfcmim.
+Equal cap_cmim units in columns, each column holding `rows` units of one capacitor. Each capacitor fills a block of columns in the left half and the mirror of that block in the right half, so every capacitor has its centroid at the centre of the array, and a capacitor of a multi-capacitor array needs an even number of columns. The blocks nest, the first capacitor outermost. No routing runs between the rows. The units of a column share one Metal5 bottom plate, and TopMetal1 bridges join their top plates across the 1.8 um gap between the MIMs. Both plates leave at one end of the column, odd capacitors at the top and even ones at the bottom, so that neighbouring capacitors never share a row of tracks. The top plate drops through a TopMetal1 tab and a TopVia1 pad to Metal5, the bottom plate through a Metal5 lug, and Via4 and Metal4 stubs take both to one Metal3 track for each port outside that end. Columns of different capacitors stand `space` apart, and so does every track from the next. The units are drawn with `guard 0`, because a guard ring turns the kit's cap_cmim into a cap_rfcmim.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -104,19 +104,22 @@ Equal cap_cmim units in a grid, grouped into capacitors whose centroids all sit 
 | unit | 5 | side of one square unit in um |
 | units | 2 | units in each capacitor |
 | groups | 2 | capacitors |
-| rows | 2 | rows of units |
-| track | 0.3 | width of the tracks, stubs and buses in um, which also sets the pads and via arrays |
+| rows | 1 | units in each column |
+| track | 0.3 | width of the tracks and stubs in um, which also sets the pads and via arrays |
+| space | 0.6 | spacing in um between the plates of neighbouring columns of different capacitors, and between neighbouring tracks |
 
 | Port | Layer | Net |
 |---|---|---|
-| PLUS1, PLUS2, ... | Metal4 | top plate (TopMetal1) of capacitor 1, and so on |
-| MINUS1, MINUS2, ... | Metal4 | bottom plate (Metal5) of capacitor 1, and so on |
+| PLUS1, PLUS2, ... | Metal3 | top plate (TopMetal1) of capacitor 1, and so on |
+| MINUS1, MINUS2, ... | Metal3 | bottom plate (Metal5) of capacitor 1, and so on |
 
-The generator refuses a unit under 2 um (the smallest the kit generator draws) or over 30 um, a unit or track off the 10 nm grid, a track under 0.3 um or too wide for its unit, a count of units, groups or rows that is not a whole number of at least one, rows that do not divide the units, an odd number of units in a capacitor when there are two or more capacitors, and any missing or non-numeric value.
+The generator refuses a unit under 2 um (the smallest the kit generator draws) or over 30 um, a unit, track or space off the 10 nm grid, a track under 0.3 um or too wide for its unit, a space under 0.6 um, a count of units, groups or rows that is not a whole number of at least one, rows that do not divide the units of a capacitor, an odd number of columns in a capacitor when there are two or more capacitors, and any missing or non-numeric value.
 
-The wiring sets the series resistance of each capacitor. docs/passives.md (from `make passives`) gives it at 2.4 GHz for every built array: 2.85 ohm for cmim_array_dc (1.5 pF) with its 2 um tracks and 4.96 ohm for cmim_array_cc with its 1 um tracks. Trial builds of the 5 pF DC-block array and the coupling array with 0.3 um tracks (the coupling cap then at 242 fF), run on their RC netlists while the widths were chosen and not kept in the repository, read 33 and 18 ohm, against 3.75 ohm for the 5 pF array with 2 um tracks. The wider tracks cost area, and the 5 pF array grew from 8687 to 11318 um2 with them.
+The space sets the coupling between capacitors, which docs/passives.md (from `make passives`) reads from every extracted array. In cmim_array_cc the coupling between any two of the four LO coupling caps must stay at or below 2 fF, and space 2.5 gives at most 1.56 fF (groups 3 and 4) in 2379 um2. Trial builds of the same cell read 2.20 fF at space 1.5, 1.82 fF at 2 and 1.38 fF at 3 um, in 1816, 2088 and 2688 um2. The two tracks of one capacitor also stand `space` apart, because the outer capacitors' tracks run longer than the inner ones' and add more capacitance between their own plates. At space 2.5 that wiring is 2.90 to 3.60 fF for the four groups, where an earlier trial with 0.5 um between a group's two tracks read 3.17 to 7.02 fF, a 3% spread between LO phases. These trials ran on the RC netlists from `make` while the space was chosen and are not kept in the repository.
 
-The capacitance of a group lies within 5% of 1.5 fF/um2 times its area in every built array except cmim_array_min, whose 2 um units hold 13.57 fF against 12.00 fF (docs/passives.md). The kit's edge term adds 5.3% at that size and the wiring between the plates about 8%, so the area figure misses the 10% of the check there. The case stays in as a listed miss and as release:miss:cmim_min_area_capacitance in signoff/pending.
+The wiring sets the series resistance of each capacitor, which docs/passives.md gives at 2.4 GHz for every built array: 2.76 ohm for cmim_array_dc (1.5 pF) with its 2 um tracks and 8.64 ohm for cmim_array_cc with its 1 um tracks, where the bridges and the single drop of each column add to the plates' own resistance. cmim_array_dc with 1.5 um tracks read 4.07 ohm, over the 3.75 ohm that the DC-block step of the sizing assumed, so its tracks stay 2 um wide. cmim_array_dc takes 1.75 times its MIM area, within the 2 times that an array of 200 fF capacitors or more is held to. The coupling array's 4.44 um units cannot come near that, because the plate rims alone take 1.98 times the MIM area at the minimum pitch. Its extracted group holds 124.7 fF against the 121.1 fF of the sizing, because the extraction adds 3.6 fF of wiring capacitance between PLUS1 and MINUS1, so the core's benches on the extraction will see k about 1% higher than the sizing's schematic (0.706 against 0.700).
+
+The capacitance of a group lies within 6% of 1.5 fF/um2 times its area in every built array except cmim_array_min, whose 2 um units hold 14.31 fF against 12.00 fF (docs/passives.md). The kit's edge term adds 5.3% at that size and the wiring between the plates about 14%, so the area figure misses the 10% of the check there. The case stays in as a listed miss and as release:miss:cmim_min_area_capacitance in signoff/pending.
 
 ## Mixer benches
 

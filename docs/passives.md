@@ -13,10 +13,10 @@ A bar of length l and width w (in um) is expected at 260 l / w + 2 x 35 / w ohm,
 | rppd_array_rif | R1 (ohm) | 20030.57 | 20477.20 | -2.18 | pass |
 | rppd_array_vb | R1 (ohm) | 50951.28 | 52140.00 | -2.28 | pass |
 | rppd_array_min | R1 (ohm) | 423.93 | 400.00 | +5.98 | pass |
-| cmim_array | C1 (fF) | 77.72 | 75.00 | +3.63 | pass |
-| cmim_array_cc | C1 (fF) | 123.86 | 118.28 | +4.72 | pass |
-| cmim_array_dc | C1 (fF) | 1512.02 | 1490.27 | +1.46 | pass |
-| cmim_array_min | C1 (fF) | 13.57 | 12.00 | +13.10 | fail |
+| cmim_array | C1 (fF) | 78.91 | 75.00 | +5.21 | pass |
+| cmim_array_cc | C1 (fF) | 124.72 | 118.28 | +5.44 | pass |
+| cmim_array_dc | C1 (fF) | 1510.56 | 1490.27 | +1.36 | pass |
+| cmim_array_min | C1 (fF) | 14.31 | 12.00 | +19.27 | fail |
 
 ## Block sizes
 
@@ -37,7 +37,34 @@ The series resistance of group 1 is the real part of the impedance at PLUS1 at 2
 
 | Cell | C1 (fF) | Series resistance (ohm) | Q |
 |---|---|---|---|
-| cmim_array | 77.72 | 29.79 | 28.6 |
-| cmim_array_cc | 123.86 | 4.96 | 108.0 |
-| cmim_array_dc | 1512.02 | 2.85 | 15.4 |
-| cmim_array_min | 13.57 | 25.64 | 190.5 |
+| cmim_array | 78.91 | 21.61 | 38.9 |
+| cmim_array_cc | 124.72 | 8.64 | 61.5 |
+| cmim_array_dc | 1510.56 | 2.76 | 15.9 |
+| cmim_array_min | 14.31 | 19.08 | 242.8 |
+
+## Coupling between groups
+
+Group i of a cmim array holds the nets PLUSi and MINUSi. Every node of the extracted netlist belongs to the port named before its first double underscore, or to the substrate, and the coupling of two groups is the sum of every capacitor between a net of one and a net of the other. The largest net pair is the one of the four (PLUS or MINUS of one group to PLUS or MINUS of the other) that carries most of it. A node on neither, a line that cannot be read or a netlist without capacitors stops the check. Every pair of groups must stay at or below the limit of its cell, `cmim_array_cc` (2 fF), and a pair over it fails the check. The other cells have no limit.
+
+| Cell | Groups | Coupling (fF) | Largest net pair | Largest pair (fF) | Limit (fF) | Result |
+|---|---|---|---|---|---|---|
+| cmim_array | 1 and 2 | 2.000 | MINUS1-MINUS2 | 1.078 | none | - |
+| cmim_array_cc | 1 and 2 | 1.355 | PLUS1-PLUS2 | 0.751 | 2 | pass |
+| cmim_array_cc | 1 and 3 | 0.394 | PLUS1-MINUS3 | 0.365 | 2 | pass |
+| cmim_array_cc | 1 and 4 | 0.000 | PLUS1-PLUS4 | 0.000 | 2 | pass |
+| cmim_array_cc | 2 and 3 | 1.355 | PLUS2-PLUS3 | 0.751 | 2 | pass |
+| cmim_array_cc | 2 and 4 | 0.145 | PLUS2-MINUS4 | 0.116 | 2 | pass |
+| cmim_array_cc | 3 and 4 | 1.561 | PLUS3-PLUS4 | 0.785 | 2 | pass |
+| cmim_array_dc | 1 and 2 | 11.757 | MINUS1-MINUS2 | 5.986 | none | - |
+| cmim_array_min | 1 and 2 | 0.978 | MINUS1-MINUS2 | 0.556 | none | - |
+
+## Cell area
+
+The cell area is the bounding box of the paint in `build/mag`, which is the figure that signoff reports as CELL.area_um2 for these cells. The MIM area of n units of side s in g groups is n g s^2, and the plate floor n g (s + 1.8)^2 is the area that the units alone take at the minimum spacing of 1.8 um from MIM to MIM. A cell whose group capacitance from the formula above is 200 fF or more must take at most 2 times its MIM area, and a larger cell fails the check. Smaller cells are listed without a limit.
+
+| Cell | Cell area (um2) | MIM area (um2) | Cell / MIM | Plate floor (um2) | Cell / floor | Group C (fF) | Result |
+|---|---|---|---|---|---|---|---|
+| cmim_array | 322.92 | 100.00 | 3.229 | 184.96 | 1.746 | 75.00 | - |
+| cmim_array_cc | 2379.01 | 315.42 | 7.542 | 623.00 | 3.819 | 118.28 | - |
+| cmim_array_dc | 3483.39 | 1987.02 | 1.753 | 2466.83 | 1.412 | 1490.27 | pass |
+| cmim_array_min | 133.44 | 16.00 | 8.340 | 57.76 | 2.310 | 12.00 | - |
