@@ -6,8 +6,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell printf 'namespace eval shelf {}\nsource cells/library.tcl\nputs [dict keys $$shelf::library]\n' | tclsh)
 GENERATORS := $(wildcard cells/*.tcl)
+GENERATORS += mixer/pulse_gate.tcl mixer/sizes.tcl
 
-.PHONY: all layouts netlists test unit signoff characterise passives study sizing area clean
+.PHONY: all layouts netlists test unit signoff characterise characterise-lo passives study sizing area clean
 .DELETE_ON_ERROR:
 
 # signoff extract runs share its work folders, so they go one at a time
@@ -30,6 +31,10 @@ build/gds/%.gds: $(GENERATORS)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/shelf.toml
 	signoff extract signoff/shelf.toml $* > build/log/$*.extract.log 2>&1 || { tail -5 build/log/$*.extract.log; exit 1; }
 
+# the block's own cells keep their schematics in mixer/
+build/extracted/%.spice: build/gds/%.gds mixer/%.spice signoff/shelf.toml
+	signoff extract signoff/shelf.toml $* > build/log/$*.extract.log 2>&1 || { tail -5 build/log/$*.extract.log; exit 1; }
+
 test: all
 	$(MAKE) unit
 	$(MAKE) signoff
@@ -41,8 +46,12 @@ signoff: layouts
 	@status=0; signoff run signoff/shelf.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-characterise: all
+characterise: all characterise-lo
 	tclsh benches/quad/characterise.tcl
+
+# the lo chain and pulse gate in both views at tt, ss_cold and ff_cold
+characterise-lo: build/extracted/inverter_chain_lo.spice build/extracted/pulse_gate.spice
+	tclsh benches/lo/characterise.tcl
 
 passives: netlists
 	tclsh benches/passives/check.tcl

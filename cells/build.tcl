@@ -3,6 +3,8 @@ source [file join $here common.tcl]
 source [file join $here switch_quad.tcl]
 source [file join $here rppd_array.tcl]
 source [file join $here cmim_array.tcl]
+source [file join $here inverter_chain.tcl]
+source [file join [file dirname $here] mixer pulse_gate.tcl]
 source [file join $here library.tcl]
 
 proc shelf::build {cell folder} {

@@ -4,6 +4,10 @@
 # formulas (tests passives-real-sizes and benches/passives/check.tcl check them);
 # switch_quad_vb is the vb decoupling, a long-gate quad whose drains, sources
 # and body the block ties to vss (test sizing-cvb-cell)
+# inverter_chain_lo is one chain of the lo path in mixer/sizes.tcl (test
+# chain-lo-sizes)
+# pulse_gate takes the lo path's widths from mixer/sizes.tcl as its defaults
+# (test pulse-gate-defaults)
 set shelf::library {
     switch_quad     {switch_quad name switch_quad}
     switch_quad_w20 {switch_quad name switch_quad_w20 w 10 nf 8}
@@ -18,4 +22,8 @@ set shelf::library {
     cmim_array_cc   {cmim_array name cmim_array_cc unit 4.44 units 4 groups 4 rows 2 track 1 space 2.5}
     cmim_array_dc   {cmim_array name cmim_array_dc unit 15.76 units 4 groups 2 rows 2 track 2}
     cmim_array_min  {cmim_array name cmim_array_min unit 2}
+    pulse_gate      {pulse_gate name pulse_gate}
+    inverter_chain     {inverter_chain name inverter_chain}
+    inverter_chain_lo  {inverter_chain name inverter_chain_lo stages 2 first 1.5 taper 2.99 ratio 2 finger 1.0}
+    inverter_chain_min {inverter_chain name inverter_chain_min stages 1 first 0.15 ratio 1 finger 0.15}
 }

@@ -6,17 +6,23 @@ namespace eval area {
 
     # drawn cells of the block: cell, count, what it holds
     variable drawn {
-        switch_quad_w20 4 "switch quad, two 20 um switches"
-        rppd_array_rb   1 "four gate bias resistors"
-        rppd_array_rif  1 "four IF bias resistors"
-        rppd_array_vb   1 "VB feed resistor"
-        cmim_array_cc   1 "four LO coupling caps"
-        cmim_array_dc   1 "two RF DC-block caps"
-        switch_quad_vb  1 "VB decoupling, a quad of 4 um gates on VB"
+        switch_quad_w20   4 "switch quad, two 20 um switches"
+        inverter_chain_lo 4 "LO chain, one for each LO input"
+        pulse_gate        4 "LO pulse gate, a NAND2 and an inverter for each phase"
+        rppd_array_rb     1 "four gate bias resistors"
+        rppd_array_rif    1 "four IF bias resistors"
+        rppd_array_vb     1 "VB feed resistor"
+        cmim_array_cc     1 "four LO coupling caps"
+        cmim_array_dc     1 "two RF DC-block caps"
+        switch_quad_vb    1 "VB decoupling, a quad of 4 um gates on VB"
     }
 
-    # the cell whose area per um of switch gate width prices undrawn devices
+    # the cell whose area per um of switch gate width prices the vb diode
     variable device_cell switch_quad_w20
+
+    # drawn lo cells and their part of the sizing study's lo netlist, whose
+    # gate widths check that price
+    variable lo_cells {inverter_chain_lo chain pulse_gate pulse}
 
     # in um2
     variable target 10000
@@ -32,7 +38,7 @@ namespace eval area {
     variable shield_wire 0.5
     variable shield_gap 0.5
 
-    # routing channels, as a share of the cells and devices
+    # routing channels, as a share of the drawn cells and the vb diode
     variable routing_share 0.20
 
     variable pending_name release:miss:block_area
@@ -61,6 +67,7 @@ proc area::positive {text} {
 proc area::read_report {path} {
     variable drawn
     variable device_cell
+    variable lo_cells
     if {![file isfile $path]} {error "no signoff report $path: run `make signoff` first"}
     if {[catch {json::json2dict [area::read_text $path]} report]} {
         error "$path is not JSON: $report"
@@ -74,7 +81,7 @@ proc area::read_report {path} {
     foreach {cell - -} $drawn {lappend cells $cell}
     set areas {}
     set problems {}
-    foreach cell [lsort -unique [list {*}$cells $device_cell]] {
+    foreach cell [lsort -unique [list {*}$cells $device_cell {*}[dict keys $lo_cells]]] {
         set name $cell.area_um2
         if {![dict exists $figures $name]} {
             lappend problems "$path has no figure $name"
@@ -186,8 +193,32 @@ proc area::quad_gate_width {path} {
 
 proc area::number {value} {format %.1f $value}
 
-# rows of part, count, unit area, area and basis, drawn cells first
-proc area::estimate {areas sizes sizes_path library_path} {
+# 1 and 2 are replicas with a diode, 3 is a divider without one
+proc area::has_diode {sizes path} {
+    set form [dict get [dict merge {vb_form ""} $sizes] vb_form]
+    if {$form ni {1 2 3}} {error "sizes $path: sizes::vb_form is '$form', not 1, 2 or 3"}
+    expr {$form != 3}
+}
+
+# gate width and area per um of gate width of the pricing quad and of each
+# drawn lo cell
+proc area::densities {areas sizes sizes_path library_path} {
+    variable device_cell
+    variable lo_cells
+    set gate_width [area::quad_gate_width $library_path]
+    set densities [dict create $device_cell \
+        [list $gate_width [expr {[dict get $areas $device_cell] / $gate_width}]]]
+    set widths [area::lo_widths $sizes $sizes_path]
+    foreach {cell part} $lo_cells {
+        set width [dict get $widths $part]
+        dict set densities $cell [list $width [expr {[dict get $areas $cell] / $width}]]
+    }
+    return $densities
+}
+
+# rows of part, count, unit area, area and basis, drawn cells first; without
+# densities the block has no vb diode
+proc area::estimate {areas sizes sizes_path densities} {
     variable drawn
     variable device_cell
     variable ring_width
@@ -205,25 +236,13 @@ proc area::estimate {areas sizes sizes_path library_path} {
         lappend rows [list $cell $count $unit [expr {$count * $unit}] "$what, drawn ($cell.area_um2)"]
     }
 
-    # undrawn devices at the quad's area per um of switch gate width
-    set gate_width [area::quad_gate_width $library_path]
-    set per_um [expr {[dict get $areas $device_cell] / $gate_width}]
-    set price "at the [format %.2f $per_um] um2 per um of $device_cell ([area::number [dict get $areas $device_cell]] um2 for [format %g $gate_width] um of switch gate width)"
-    set widths [area::lo_widths $sizes $sizes_path]
-    set slice [expr {[dict get $widths chain] + [dict get $widths pulse]}]
-    set unit [expr {$slice * $per_um}]
-    set devices [expr {4 * $unit}]
-    lappend rows [list "LO path, a chain and a pulse gate" 4 $unit [expr {4 * $unit}] \
-        "[format %.2f [dict get $widths chain]] and [format %.2f [dict get $widths pulse]] um of gate width in the sizing study's netlist (sizing/lo.tcl, [dict get $sizes lo_logic]) $price"]
-
-    set form [dict get [dict merge {vb_form ""} $sizes] vb_form]
-    if {$form in {1 2}} {
-        set diode [area::size $sizes $sizes_path vb_wd]
-        set unit [expr {$diode * $per_um}]
-        set devices [expr {$devices + $unit}]
-        lappend rows [list "VB diode" 1 $unit $unit "[format %g $diode] um of gate width (vb_wd) $price"]
-    } elseif {$form != 3} {
-        error "sizes $sizes_path: sizes::vb_form is '$form', not 1, 2 or 3"
+    set diode 0.0
+    if {[dict size $densities]} {
+        lassign [dict get $densities $device_cell] gate_width per_um
+        set width [area::size $sizes $sizes_path vb_wd]
+        set diode [expr {$width * $per_um}]
+        lappend rows [list "VB diode" 1 $diode $diode \
+            "[format %g $width] um of gate width (vb_wd) at the [format %.2f $per_um] um2 per um of $device_cell ([area::number [dict get $areas $device_cell]] um2 for [format %g $gate_width] um of switch gate width)"]
     }
 
     # ring round each drawn switch quad, gap included
@@ -242,9 +261,11 @@ proc area::estimate {areas sizes sizes_path library_path} {
     lappend rows [list "grounded LO shield" 4 $unit [expr {4 * $unit}] \
         "a [format %g $shield_wire] um side wire at [format %g $shield_gap] um spacing on each side of a route as long as the side of a square of the drawn cells ([format %.1f $side] um)"]
 
-    set unit [expr {$routing_share * ($cells + $devices)}]
+    set unit [expr {$routing_share * ($cells + $diode)}]
+    set covers "the [area::number $cells] um2 of drawn cells"
+    if {[dict size $densities]} {append covers " and the [area::number $diode] um2 of the VB diode"}
     lappend rows [list "routing" 1 $unit $unit \
-        "[format %g [expr {100 * $routing_share}]]% of the drawn cells, LO path and VB diode, about what a 4 um channel between neighbouring drawn cells takes at their present outlines"]
+        "[format %g [expr {100 * $routing_share}]]% of $covers, about what a 4 um channel between neighbouring drawn cells takes at their present outlines"]
     return $rows
 }
 
@@ -293,7 +314,29 @@ proc area::pending_line {total largest} {
         "estimated block area at most $target um2, the project's target: [area::number $total] um2$over (docs/area.md); largest part [lindex $largest 0] at [area::number [lindex $largest 3]] um2"
 }
 
-proc area::document {command report_name sizes_name rows} {
+# how the vb diode is priced, and what the drawn lo cells say of that price
+proc area::diode_text {sizes_name densities} {
+    variable device_cell
+    variable lo_cells
+    if {![dict size $densities]} {
+        return "Every device of the block is drawn, because the VB network is a divider (vb_form 3 in $sizes_name) and has no diode."
+    }
+    set quad [lindex [dict get $densities $device_cell] 1]
+    set rates {}
+    set widths {}
+    set denser 1
+    foreach {cell -} $lo_cells {
+        lassign [dict get $densities $cell] width per_um
+        lappend rates "[format %.2f $per_um] um2 per um for $cell"
+        lappend widths [format %.2f $width]
+        if {$per_um >= $quad} {set denser 0}
+    }
+    set lo "The drawn LO cells take [join $rates { and }] ([join $widths { and }] um of gate width in the sizing study's LO netlist, sizing/lo.tcl)"
+    set verdict [expr {$denser ? "so the diode's figure errs on the large side" : "so the diode's figure may be low"}]
+    return "The VB diode is the one device that is not drawn yet. It is estimated from its gate width in $sizes_name at the area per um of gate width of the drawn $device_cell, [format %.2f $quad] um2 per um. $lo, $verdict."
+}
+
+proc area::document {command report_name sizes_name rows densities} {
     variable target
     variable limit
     set total [area::total $rows]
@@ -301,7 +344,9 @@ proc area::document {command report_name sizes_name rows} {
 
 # Block area
 
-The block iq_mixer must fit in $limit um2. The project's own target is $target um2, half of that, so that the LO divider of the next release fits in the same block. Each drawn cell is counted at the area that signoff reports for its layout (the figure CELL.area_um2 of $report_name), and each part that is not drawn yet is estimated from the sizes that the sizing study chose ($sizes_name). Undrawn transistors are priced at the area per um of gate width of the drawn switch quad, whose Metal2 tracks and fences make it sparser than a logic cell (the kit's sg13g2_inv_1 to sg13g2_inv_16 take 2.9 to 1.2 um2 per um), so that figure errs on the large side. The layout is not placed yet, so the guard rings, shields and routing are estimated from the drawn cells as their rows state.
+The block iq_mixer must fit in $limit um2. The project's own target is $target um2, half of that, so that the LO divider of the next release fits in the same block. Each drawn cell is counted at the area that signoff reports for its layout (the figure CELL.area_um2 of $report_name). The LO path is drawn as four inverter_chain_lo and four pulse_gate cells. The layout is not placed yet, so the guard rings, shields and routing are estimated from the drawn cells as their rows state.
+
+[area::diode_text $sizes_name $densities]
 
 [area::table $rows]
 
@@ -347,7 +392,11 @@ proc area::main {arguments} {
     if {[catch {
         set areas [area::read_report [dict get $options -report]]
         set sizes [area::read_sizes [dict get $options -sizes]]
-        set rows [area::estimate $areas $sizes [dict get $options -sizes] [dict get $options -library]]
+        set densities {}
+        if {[area::has_diode $sizes [dict get $options -sizes]]} {
+            set densities [area::densities $areas $sizes [dict get $options -sizes] [dict get $options -library]]
+        }
+        set rows [area::estimate $areas $sizes [dict get $options -sizes] $densities]
     } message]} {
         foreach line [split $message \n] {puts "cannot estimate: $line"}
         return 2
@@ -363,7 +412,7 @@ proc area::main {arguments} {
     set output [dict get $options -output]
     file mkdir [file dirname $output]
     set handle [open $output w]
-    puts -nonewline $handle [area::document [join $command] $report_name $sizes_name $rows]
+    puts -nonewline $handle [area::document [join $command] $report_name $sizes_name $rows $densities]
     close $handle
     puts "wrote [area::relative $output]"
 

@@ -43,58 +43,67 @@ proc area_reasons {output} {
 }
 
 # the estimate of the fixed sizes from the planted figures, term by term; the
-# lo path fingers are at most 1 um, each rounded to 10 nm as sizing/lo.tcl writes them
-proc area_hand {figures} {
+# vb diode's 200 um at the quad's area per um of its 40 um of switch gate width
+proc area_terms {figures} {
     set drawn 0.0
-    foreach {cell count} {switch_quad_w20 4 rppd_array_rb 1 rppd_array_rif 1 rppd_array_vb 1
-                          cmim_array_cc 1 cmim_array_dc 1 switch_quad_vb 1} {
+    foreach {cell count} {switch_quad_w20 4 inverter_chain_lo 4 pulse_gate 4 rppd_array_rb 1 rppd_array_rif 1
+                          rppd_array_vb 1 cmim_array_cc 1 cmim_array_dc 1 switch_quad_vb 1} {
         set drawn [expr {$drawn + $count * [dict get $figures $cell]}]
     }
     set quad [dict get $figures switch_quad_w20]
-    set per_um [expr {$quad / 40.0}]
-    set chain [expr {1.5 + 2.37 + 3.76 + 3.0 + 4.75 + 7.52}]
-    set pulse [expr {2 * 5 + 1 + 5 + 7 + 10.45}]
-    set devices [expr {(4 * ($chain + $pulse) + 100) * $per_um}]
+    set diode [expr {200 * $quad / 40.0}]
     set rings [expr {4 * ((sqrt(3 * $quad) + 4) * (sqrt($quad / 3) + 4) - $quad)}]
     set shields [expr {4 * 2 * sqrt($drawn)}]
-    expr {1.2 * ($drawn + $devices) + $rings + $shields}
+    expr {1.2 * ($drawn + $diode) + $rings + $shields}
 }
 
-set area_good {switch_quad_w20 179.2584 rppd_array_rb 368.2746 rppd_array_rif 321.4878 rppd_array_vb 950.4144
-               cmim_array_cc 2868.4976 cmim_array_dc 11318.4688 switch_quad_vb 952.4669}
+proc area_read_doc {} {
+    set handle [open $::area_doc]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set area_good {switch_quad_w20 179.2584 inverter_chain_lo 53.7472 pulse_gate 69.9776 rppd_array_rb 368.2746
+               rppd_array_rif 321.4878 rppd_array_vb 482.4144 cmim_array_cc 2379.0096 cmim_array_dc 3483.3928
+               switch_quad_vb 203.3442}
 
 # sums
-test area-total {the total of the planted report is the hand estimate, and over the target} -body {
+test area-total {the total of the planted report is the estimate summed term by term here, and over the target} -body {
     lassign [area_run report_good] status output
-    list $status [expr {abs([area_total $output] - [area_hand $area_good]) < 0.06}] \
-        [format %.1f [area_hand $area_good]]
-} -result {1 1 24362.8}
+    list $status [expr {abs([area_total $output] - [area_terms $area_good]) < 0.06}] \
+        [format %.1f [area_terms $area_good]]
+} -result {1 1 12509.5}
 
 test area-rows {each drawn row is its count times the report's area, and the rows add up to the total} -body {
     lassign [area_run report_good] status output
     set rows [area_rows $output]
     set sum 0.0
     set wrong {}
+    set drawn 0
     foreach row $rows {
         lassign $row part count unit whole
         set sum [expr {$sum + $whole}]
-        if {[dict exists $area_good $part] && ($unit != [format %.1f [dict get $area_good $part]]
-                || abs($whole - $count * [dict get $area_good $part]) > 0.06)} {
+        if {![dict exists $area_good $part]} continue
+        incr drawn
+        if {$unit != [format %.1f [dict get $area_good $part]]
+                || abs($whole - $count * [dict get $area_good $part]) > 0.06} {
             lappend wrong $row
         }
     }
-    list [llength $rows] $wrong [expr {abs($sum - [area_total $output]) < 0.7}]
-} -result {12 {} 1}
+    list [llength $rows] $drawn $wrong [expr {abs($sum - [area_total $output]) < 0.7}] \
+        [lsearch -inline -all -index 0 $rows {LO path*}]
+} -result {13 9 {} 1 {}}
 
 test area-order {two cells of unequal area in both orders and swapped give one sum and the larger as largest} -body {
     lassign [area_run report_order_ab] status_ab output_ab
     lassign [area_run report_order_ba] status_ba output_ba
     list $status_ab $status_ba [expr {[area_total $output_ab] == [area_total $output_ba]}] \
-        [regexp {largest part is cmim_array_dc at 11318.5 um2} $output_ab] \
-        [regexp {largest part is cmim_array_cc at 11318.5 um2} $output_ba]
+        [regexp {largest part is cmim_array_dc at 3483.4 um2} $output_ab] \
+        [regexp {largest part is cmim_array_cc at 3483.4 um2} $output_ba]
 } -result {1 1 1 1 1}
 
-# target
+# target and limit
 test area-target-under {a total just under the target holds and prints no pending line} -body {
     lassign [area_run report_under] status output
     list $status [area_total $output] [regexp {release:miss} $output] [regexp {holds the target of 10000 um2} $output]
@@ -108,28 +117,59 @@ test area-target-over {a total just over the target prints the pending line with
         [regexp {limit as well} $output]
 } -result {1 10000.4 1 1 0}
 
+test area-limit {totals just under and just over the block's limit say so, in the verdict and the pending line} -body {
+    lmap name {limit_under limit_over} {
+        lassign [area_run report_$name] status output
+        list $status [area_total $output] [regexp {stays inside the block's 20000 um2 limit} $output] \
+            [regexp {also exceeds the block's 20000 um2 limit} $output] \
+            [regexp -line {^release:miss:block_area .*: 20000\.4 um2, over the 20000 um2 limit as well \(docs/area.md\);} $output]
+    }
+} -result {{1 19999.6 1 0 0} {1 20000.4 0 1 1}}
+
 test area-doc {the report names its script and report and holds the table, total and verdict} -body {
     area_run report_good
-    set handle [open $area_doc]
-    set text [read $handle]
-    close $handle
+    set text [area_read_doc]
     set lines [split $text \n]
     list [string match "Generated by `tclsh sizing/area.tcl -report *report_good.json -sizes *sizes.tcl` *from *report_good.json*do not edit." [lindex $lines 0]] \
         [llength [area_rows $text]] \
-        [llength [lsearch -all $lines "| 24362.8 | 10000 | 20000 |"]] \
-        [regexp {misses the target of 10000 um2 by 14362.8 um2 and also exceeds the block's 20000 um2 limit} $text]
-} -result {1 12 1 1}
+        [llength [lsearch -all $lines "| 12509.5 | 10000 | 20000 |"]] \
+        [regexp {misses the target of 10000 um2 by 2509.5 um2 but stays inside the block's 20000 um2 limit} $text] \
+        [regexp {The LO path is drawn as four inverter_chain_lo and four pulse_gate cells\.} $text] \
+        [regexp {\| routing \| 1 \| 1869\.2 \| 1869\.2 \| 20% of the 8449\.9 um2 of drawn cells and the 896\.3 um2 of the VB diode,} $text]
+} -result {1 13 1 1 1 1}
+
+# the drawn lo cells' area per um of gate width against the quad's 4.48
+test area-density {the drawn LO cells' area per um of gate width is printed, and one not under the quad's says the diode may be low} -body {
+    set results {}
+    foreach name {good lo_pulse_dense lo_pulse_sparse lo_chain_sparse} {
+        lassign [area_run report_$name] status output
+        set text [area_read_doc]
+        regexp {The drawn LO cells take (\S+) um2 per um for inverter_chain_lo and (\S+) um2 per um for pulse_gate \(18\.00 and 39\.00 um of gate width} $text -> chain pulse
+        lappend results $name $chain $pulse [regexp {at the area per um of gate width of the drawn switch_quad_w20, 4\.48 um2 per um\.} $text] \
+            [regexp {so the diode's figure errs on the large side\.} $text] [regexp {so the diode's figure may be low\.} $text]
+    }
+    return $results
+} -result {good 2.99 1.79 1 1 0 lo_pulse_dense 2.99 4.48 1 1 0 lo_pulse_sparse 2.99 4.48 1 0 1 lo_chain_sparse 4.48 1.79 1 0 1}
+
+test area-divider {a VB divider has no diode row, and routing covers the drawn cells alone} -body {
+    lassign [area_run report_good -sizes [file join $area_cases sizes_divider.tcl]] status output
+    set text [area_read_doc]
+    list $status [llength [area_rows $output]] [regexp {VB diode \|} $output] \
+        [regexp {\| routing \| 1 \| 1690\.0 \| 1690\.0 \| 20% of the 8449\.9 um2 of drawn cells, about} $output] \
+        [regexp {Every device of the block is drawn} $text] [regexp {um2 per um} $text]
+} -result {1 12 0 1 1 0}
 
 # inputs that must fail, with no report written
-test area-missing-cell {a cell missing from the report fails and names its figure} -body {
+test area-missing-cell {a missing pulse_gate area fails and names its figure, and two missing areas are both named} -body {
     lassign [area_run report_missing_cell] status output
-    list $status [area_reasons $output] [file exists $area_doc]
-} -match glob -result {2 {{*report_missing_cell.json has no figure rppd_array_vb.area_um2}} 0}
+    lassign [area_run report_missing_two] status_two output_two
+    list $status [area_reasons $output] $status_two [area_reasons $output_two] [file exists $area_doc]
+} -match glob -result {2 {{*report_missing_cell.json has no figure pulse_gate.area_um2}} 2 {{*report_missing_two.json has no figure inverter_chain_lo.area_um2} {*report_missing_two.json has no figure rppd_array_vb.area_um2}} 0}
 
 test area-garbled {an area that is no positive number fails and names its figure} -body {
     lmap name {garbled zero negative null text} {
         lassign [area_run report_$name] status output
-        list $name $status [llength [lsearch -all [area_reasons $output] "*switch_quad_vb.area_um2 is '*', not a positive number"]] \
+        list $name $status [llength [lsearch -all [area_reasons $output] "*inverter_chain_lo.area_um2 is '*', not a positive number"]] \
             [file exists $area_doc]
     }
 } -result {{garbled 2 1 0} {zero 2 1 0} {negative 2 1 0} {null 2 1 0} {text 2 1 0}}
@@ -156,22 +196,24 @@ test area-sizes {a missing, broken or garbled sizes file fails, and so does a mi
         broken [list -sizes [file join $area_cases sizes_broken.tcl]] \
         garbled [list -sizes [file join $area_cases sizes_garbled.tcl]] \
         no_taper [list -sizes [file join $area_cases sizes_no_taper.tcl]] \
+        form [list -sizes [file join $area_cases sizes_form.tcl]] \
         library [list -library [file join $area_cases library_nokit.tcl]]] {
         lassign [area_run report_good {*}$options] status output
         lappend results $name $status [file exists $area_doc]
     }
     return $results
-} -result {missing 2 0 broken 2 0 garbled 2 0 no_taper 2 0 library 2 0}
+} -result {missing 2 0 broken 2 0 garbled 2 0 no_taper 2 0 form 2 0 library 2 0}
 
 test area-sizes-reasons {the sizes failures say what is wrong} -body {
     lmap {name pattern} {
         sizes_broken.tcl "cannot read sizes *sizes_broken.tcl: *"
-        sizes_garbled.tcl "sizes *sizes_garbled.tcl: sizes::vb_wd is '1OO', not a positive number"
+        sizes_garbled.tcl "sizes *sizes_garbled.tcl: sizes::vb_wd is '2OO', not a positive number"
         sizes_no_taper.tcl "sizes *sizes_no_taper.tcl has no sizes::lo_taper"
+        sizes_form.tcl "sizes *sizes_form.tcl: sizes::vb_form is '4', not 1, 2 or 3"
     } {
         lassign [area_run report_good -sizes [file join $area_cases $name]] status output
         string match $pattern [lindex [area_reasons $output] 0]
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 file delete -force $area_scratch

@@ -1,4 +1,4 @@
-set generators {switch_quad rppd_array cmim_array}
+set generators {switch_quad rppd_array cmim_array inverter_chain pulse_gate}
 set generator_scratch [scratch generator_test]
 
 # case lines of one generator, and the lines that do not parse

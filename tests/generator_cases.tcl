@@ -8,7 +8,10 @@ proc report {args} {
 
 foreach generator $generators {
     if {[catch {
-        source [file join $root cells $generator.tcl]
+        # the block's own cells are drawn from mixer/
+        set path [file join $root cells $generator.tcl]
+        if {![file exists $path]} {set path [file join $root mixer $generator.tcl]}
+        source $path
         set file [open [file join $root tests cases ${generator}_parameters.txt]]
         set lines [split [read $file] \n]
         close $file

@@ -1,0 +1,7 @@
+* deliberate test bug: a device whose width is no value
+.subckt inverter_chain_lo IN OUT VDD VSS
+xn1 n1 IN VSS VSS sg13_lv_nmos w=1.5uu l=0.13u
+xp1 n1 IN VDD VDD sg13_lv_pmos w=3u l=0.13u
+xn2 OUT n1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u
+xp2 OUT n1 VDD VDD sg13_lv_pmos w=9u l=0.13u
+.ends

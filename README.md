@@ -1,6 +1,6 @@
 # SHELF
 
-SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. The switch quad, rppd array and cap_cmim array generators are written, and the others stand in signoff/pending until they are. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
+SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. The switch quad, inverter chain, rppd array and cap_cmim array generators are written, and the others stand in signoff/pending until they are. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
 
 ## Tools
 
@@ -23,7 +23,7 @@ On a fresh machine:
     make          # every layout, netlist and view, built from source into build/
     make test     # own tests, then signoff run signoff/shelf.toml, then signoff/pending
 
-`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md, and tests/passives.test runs the same check. It fails while a figure lies outside its limit, as that of cmim_array_min does now, and writes the report all the same. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md. `make area`, after `make signoff`, rewrites docs/area.md, the block-area estimate from signoff's cell areas and the sizes, and fails while the estimate lies over the project's 10000 um2 target, as it does now (release:miss:block_area).
+`make passives` simulates the extracted rppd and cap_cmim arrays against the kit's formulas and rewrites docs/passives.md, and tests/passives.test runs the same check. It fails while a figure lies outside its limit, as that of cmim_array_min does now, and writes the report all the same. `make characterise` runs the longer characterisation benches, which are not part of the tests, and rewrites their tables under docs/. Its part `make characterise-lo` runs the LO chain and the pulse gate from their schematics and their extractions at tt, ss_cold and ff_cold and rewrites docs/lo-characterisation.md, in about 70 s on 4 cores. `make study` reruns the mixer benches on the study cores and rewrites docs/bench-study.md. `make area`, after `make signoff`, rewrites docs/area.md, the block-area estimate from signoff's cell areas and the sizes, and fails while the estimate lies over the project's 10000 um2 target, as it does now (release:miss:block_area).
 
 `make test` fails when a test fails that is not listed in `tests/misses`, or when signoff ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what the run needs and calls `make test`.
 
@@ -46,6 +46,10 @@ Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CEL
 | cmim_array_dc | `unit 15.76 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 1.5 pF |
 | rppd_array_min | `count 1 w 0.5 l 0.5 dummies 1` | the smallest bar |
 | cmim_array_min | `unit 2` | the default array with the smallest unit |
+| inverter_chain | `shelf::inverter_chain` with its defaults | three stages from a 0.5 um nmos, taper 3 |
+| inverter_chain_lo | `stages 2 first 1.5 taper 2.99 ratio 2 finger 1.0` | one chain of the LO path, nmos of 1.5 and 4.5 um in 2 and 5 fingers |
+| inverter_chain_min | `stages 1 first 0.15 ratio 1 finger 0.15` | one stage of 0.15 um devices, the smallest |
+| pulse_gate | `shelf::pulse_gate` with its defaults, from mixer/sizes.tcl | the pulse gate of the LO path (nand_medium) |
 
 The block sizes come from mixer/sizes.tcl (docs/sizing.md). Bar lengths and unit sides are set from the kit's model formulas, R = 260 ohm l / (w + 0.012 um) + 2 (35 ohm um) / w for rppd and C = 1.5 fF/um2 s^2 + 0.16 fF/um s for one cap_cmim unit of side s, and benches/passives/check.tcl (test passives-real-sizes) holds each within 1% of the sizing figure. The rppd subckt of the kit widens the bar by 6 nm and its model card by 6 nm more.
 
@@ -72,6 +76,34 @@ Two matched nmos switches A and B, each split into two units placed ABBA in one 
 The generator refuses a finger (w / nf) under 0.3 um or off the 10 nm grid, a length under 0.13 um or off the 10 nm grid, a finger count or dummy count that is not a whole number of at least one, a track under 0.3 um, and any missing or non-numeric value. The error names the parameter. The subcircuit in `cells/switch_quad.spice` takes the same parameters as defaults.
 
 The extracted on-resistance of A is higher than that of B by 0.4 ohm in switch_quad and 0.7 ohm in switch_quad_w20, which is 1.1 to 2.1% of the 20 um switch over the corners and fails the 1% limit of the characterisation (docs/quad-characterisation.md, from `make characterise`). Extraction puts each port at the middle of its track, and the A units lie at the ends of the row, farther along the Metal2 tracks from that point. The strip resistances themselves cancel: the shallower drain track of A and its deeper source track differ from those of B by the same 0.38 ohm a strip in opposite directions (read from the resistors of build/extracted/switch_quad.spice). The mismatch therefore depends on where the block taps the tracks, and stays open, as release:miss:quad_ron_mismatch in signoff/pending, until the mixer core taps them.
+
+### inverter_chain
+
+A chain of CMOS inverters that grow by a fixed taper, as the LO path uses to drive the pulse gates. Stage k, counted from 0, has an nmos of first times taper to the power k and a pmos of ratio times that. Each device is split into fingers as the sizing's netlist splits it (`lo::device` in sizing/lo.tcl): ceil(width / finger) fingers, each the width over the finger count rounded to 10 nm. The drawn chain therefore matches the simulated one finger for finger.
+
+The stages stand side by side between a Metal1 VSS rail at the bottom and a Metal1 VDD rail at the top, with the nmos under the pmos. Every stage has a p+ substrate tap under the VSS rail and an n+ well tap under the VDD rail. Sources run on Metal1 to the rails. Drains go up through Via1 to a Metal2 bar below the nmos and another above the pmos, and a Metal2 riser right of the stage joins the two bars and carries the output to the gate bar of the next stage. The nmos gates are contacted at their top and the pmos gates at their bottom, and one Metal1 bar covers both rows of gate contacts. Fingers under 0.3 um get the kit's dogbone diffusion under their contacts, which passes the kit deck down to 0.15 um (inverter_chain_min).
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| name | inverter_chain | cell name |
+| stages | 3 | inverters in the chain |
+| first | 0.5 | nmos width of the first stage in um |
+| taper | 3 | width ratio of each stage to the one before |
+| ratio | 2 | pmos width over nmos width |
+| finger | 1.0 | widest finger in um |
+| track | 0.3 | width of the Metal2 drain bars and risers in um |
+| rail | 0.5 | height of the rails and their taps in um |
+
+| Port | Layer | Net |
+|---|---|---|
+| IN | Metal1 | gate bar of the first stage |
+| OUT | Metal2 | riser of the last stage |
+| VDD | Metal1 | top rail, well taps and pmos sources |
+| VSS | Metal1 | bottom rail, substrate taps and nmos sources |
+
+The generator refuses a stage count that is not a whole number of at least one, a first width or finger under 0.15 um (the smallest sg13_lv_nmos and sg13_lv_pmos of the kit) or off the 10 nm grid, a taper under 1, a ratio that makes a pmos narrower than 0.15 um, a split into fingers under 0.15 um (a 0.31 um device in fingers of at most 0.15 um), a track or rail under 0.3 um or off the 10 nm grid, and any missing or non-numeric value. The error names the parameter.
+
+The subcircuits in `cells/inverter_chain.spice`, `cells/inverter_chain_lo.spice` and `cells/inverter_chain_min.spice` hold the devices of their cells with one instance a finger, as extraction gives them, because the chain is no longer one formula once the fingers are rounded. Each finger carries an equal share of its device's diffusion areas and perimeters, as `lo::device` gives them, and the 0.15 um fingers of inverter_chain_min the 0.67 um diffusions of their dogbone contacts, as extraction reads them. Tests chain-spice-* hold each to its generator call, and tests chain-lo-sizes and chain-lo-devices hold inverter_chain_lo to mixer/sizes.tcl and to the `lo_chain` subcircuit of the sizing.
 
 ### rppd_array
 
@@ -121,6 +153,36 @@ The wiring sets the series resistance of each capacitor, which docs/passives.md 
 
 The capacitance of a group lies within 6% of 1.5 fF/um2 times its area in every built array except cmim_array_min, whose 2 um units hold 14.31 fF against 12.00 fF (docs/passives.md). The kit's edge term adds 5.3% at that size and the wiring between the plates about 14%, so the area figure misses the 10% of the check there. The case stays in as a listed miss and as release:miss:cmim_min_area_capacitance in signoff/pending.
 
+### pulse_gate
+
+The pulse gate of the LO path, a NAND2 of START and END followed by an inverter, so OUT is high while both inputs are high. The block places four, one for each phase, with the input whose edge starts the pulse on START and the one that ends it on END (docs/sizing.md). It is a block cell, so its generator and schematic are in mixer/. The START input drives the nmos next to the NAND2's output node (bar) and END the nmos below it, the order that the sizing simulated, and the START pmos is drawn at the small hold width because it only holds bar.
+
+The nmos row and the pmos row face each other across a 1 um channel that holds the gate contacts of both rows. Metal1 lanes over the contacts, with a riser for each input where its two devices overlap, join the gates of END, of START and of bar. Sources run on Metal1 to a VSS rail over a p+ substrate tap at the bottom and a VDD rail over an n+ well tap at the top. Drains go through Via1 to Metal2 tracks just outside the rows, the stack node and the nmos side of bar below the nmos row and the pmos side of bar above the pmos row. Bar reaches the inverter's gate lane through the gaps beside the inverter. OUT is one Metal2 track along the inverter's nmos drains, one along its pmos drains and a Metal2 riser between them. In the RC extraction OUT carries 5.8 fF of wiring capacitance, 2.8 fF of it to VDD, 2.0 fF to VSS and 1.1 fF to bar, mostly between the inverter's drain and source strips. The cell is 12.3 by 5.7 um (69.98 um2).
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| name | pulse_gate | cell name |
+| gate_n | 6 | width of each NAND2 nmos in um |
+| gate_p | 6 | width of the END pmos in um |
+| hold | 1 | width of the START pmos in um |
+| final_n | 8 | width of the inverter nmos in um |
+| final_p | 12 | width of the inverter pmos in um |
+| finger | 1.0 | widest finger in um |
+
+The defaults are read from mixer/sizes.tcl, and the generator refuses to load when that file holds another pulse logic than nand2_inv. Each device is split into fingers as `lo::device` in sizing/lo.tcl splits it: ceil(width / finger) fingers, each the width over the finger count rounded to 10 nm.
+
+| Port | Layer | Net |
+|---|---|---|
+| START | Metal1 | riser of the START gates |
+| END | Metal1 | gate lanes of the END devices |
+| OUT | Metal2 | riser between the inverter's drain tracks |
+| VDD | Metal1 | top rail, well tap and pmos sources |
+| VSS | Metal1 | bottom rail, substrate tap and nmos sources |
+
+The generator refuses a split into fingers under 0.3 um, a finger under 0.3 um or off the 10 nm grid, and any missing or non-numeric value, and the error names the parameter. Fingers under 0.3 um would take the kit's dogbone contacts, which this layout does not place.
+
+The subcircuit in `mixer/pulse_gate.spice` holds the 39 fingers of the default cell, one instance a finger as extraction gives them. Each finger carries its share of the drawn diffusion, 0.34 um at the end of a device and half of the 0.38 um between two fingers. tests/pulse_gate.test holds the subcircuit to `lo_pulse` of the candidate that sizing/results.txt chooses, finger for finger, and reads the built GDS back with KLayout (tests/pulse_gate_readback.py): the finger count and width of each device, the START nmos next to bar, both taps and the port labels. It also reads damaged copies, among them one drawn with the stack upside down and ones with a finger or a tap deleted, which must fail.
+
 ## Mixer benches
 
 The gain and two-tone benches are plain ngspice decks that instantiate the mixer core as `iq_mixer_core`, take the supply from `{vdd}` and print their figures through a tclsh post script, as `signoff` runs them. Until the core is laid out they run on schematic study cores, and `make study` writes their figures and cross-checks to docs/bench-study.md.
@@ -169,5 +231,5 @@ The study core takes VB from an ideal source by default (`vbform 0`), or from on
 | tests | the test runner, cases written here, fixtures from elsewhere, fault patches |
 | benches | testbench decks, their post-processing and the study cores |
 | sizing | the sizing script, its decks and its record of runs |
-| mixer | the sizes that the sizing script chose, generated |
+| mixer | the sizes that the sizing script chose (generated), and the pulse gate cell that the block draws from them |
 | docs | review table, CI run table and characterisation tables |

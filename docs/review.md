@@ -21,7 +21,7 @@ Each finding of the design review of the plan, and each case of the later review
 | S3 | ideal-switch gain through the gain bench is not the closed form | test bench-ideal-exact in `tests/mixer_bench.test`: ideal switches of the sized on-resistance through the gain bench against a direct integration of the same circuit (`benches/study/ideal_exact.tcl`) within 0.05 dB; test bench-ideal-closed-form against 20 log10(2 sqrt 2 / pi) = -0.91 dB stays a listed miss in `tests/misses` and in signoff/pending (release:miss:ideal_switch_closed_form), because the bench's 50 ohm source puts the IF staircase on the pins | 2 | in force on the schematic study core; closed form open |
 | L1 | switch size rests on a wrong LO-current factor | the LO path step of docs/sizing.md: five LO path candidates (NOR2, and NAND2 with an inverter at four sizes) on each of the seven switch points that keep their margins with ideal pulses, at every corner, with the simulated supply current in place of the 2.1 factor, and gain and IIP3 through the LO path for the four screened combinations | 4 | in force at schematic level; no combination keeps every margin, see below; release:miss rows in signoff/pending |
 | M1 | I/Q phase error under mismatch may bind before the LO current | 40 fixed-seed samples of mos_tt_mismatch for each screened combination in docs/sizing.md, with every LO path device one instance a finger, and the chain delay spread against the kit's threshold spread (sizing/lo_spread.tcl, tests/lo_spread.test) | 4 | in force at schematic level; the chosen combination reads a mean of -0.262 and a sigma of 0.659 degree, 2.239 degree at 3 sigma against 2; release:miss:lo_phase_mismatch |
-| A1 | DC-block cap never sized, and the block area does not hold | the DC-block step of docs/sizing.md (`tclsh sizing/size_iq_mixer.tcl --network`): Cdc of 0.5, 1, 1.5, 2, 3 and 5 pF at the chosen point with the 3.75 ohm of the DC-block array in the study core, gain and IIP3 at tt, ss_cold and ss_hot and the gate voltage with the +2.68 dBm tone at ff_cold and ff_hot, the smallest Cdc within 0.5 dB of 5 pF that keeps the margins, and the gain loss against the series divider of Cdc and the input impedance read at RF, within 0.3 dB (tests/sizing_dcblock.test); docs/area.md from signoff's cell areas against the project's 10000 um2 (`make area`, sizing/area.tcl, tests/area.test) | 4 | sized at schematic level: Cdc 1.5 pF, 0.36 dB under the 5 pF gain at worst, hand loss within 0.01 dB there; cmim_array_dc is 4760 um2 against 11318 um2 at 5 pF (signoff's cell areas, docs/area.md), and its rebuilt array reads 2.85 ohm (docs/passives.md, `make passives`), under the 3.75 ohm of the step; the block estimate is 15314.5 um2 against the 10000 um2 target (release:miss:block_area), and the cap arrays are not packed yet |
+| A1 | DC-block cap never sized, and the block area does not hold | the DC-block step of docs/sizing.md (`tclsh sizing/size_iq_mixer.tcl --network`): Cdc of 0.5, 1, 1.5, 2, 3 and 5 pF at the chosen point with the 3.75 ohm of the DC-block array in the study core, gain and IIP3 at tt, ss_cold and ss_hot and the gate voltage with the +2.68 dBm tone at ff_cold and ff_hot, the smallest Cdc within 0.5 dB of 5 pF that keeps the margins, and the gain loss against the series divider of Cdc and the input impedance read at RF, within 0.3 dB (tests/sizing_dcblock.test); docs/area.md from signoff's cell areas against the project's 10000 um2 (`make area`, sizing/area.tcl, tests/area.test); the packed cap arrays' coupling between groups and their area against their MIM area in docs/passives.md (`make passives`, benches/passives/coupling.tcl, tests/coupling.test) | 4 | sized at schematic level: Cdc 1.5 pF, 0.36 dB under the 5 pF gain at worst, hand loss within 0.01 dB there; the cap arrays are packed without routing channels (issue 18): cmim_array_dc is 3483 um2, 1.75 times its MIM area, and reads 2.76 ohm, under the 3.75 ohm of the step, and cmim_array_cc is 2379 um2 with at most 1.56 fF between any two of its groups against the 2 fF bound (docs/passives.md, `make passives`); the block estimate is 12509.5 um2 against the 10000 um2 target (docs/area.md, `make area`, release:miss:block_area) |
 | V1 | VB collapses after an LO start | the VB step of docs/sizing.md: sizing/start.sp starts the study core from its operating point at rest with VB free, 33 variants of feed scale, Cvb (0.25 to 6 pF, MIM or MOS) and rest state at ss_cold, ff_cold and ff_hot, with the bounds VB at least VCM + 0.1 V and recovery within 10 mV in 500 ns (tests/sizing_start.test), the hand dip at ff_cold within 25%, and the gate voltage from start read again with each rest state's network | 4 | sized at schematic level: the pulse gates rest low (two-stage chains) with a feed of 100 um, a 200 um diode and a 0.25 pF MOS cap (switch_quad_vb); VB rises by at most 57 mV and is back within 10 mV of its rest value 28.3 ns after start (ss_cold), and the gate voltage from start is 1.589 V at ff_cold; a high rest needs 2 pF and a four-times feed (3405 um2 against 1569 um2); hand dip 0.283 V against 0.240 V simulated |
 
 ## S1. Gate voltage with an RF tone
