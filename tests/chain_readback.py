@@ -10,10 +10,10 @@ import sys
 
 import klayout.db as db
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (14, 0), (31, 0)
+from layout_read import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METALS, NWELL, PSD, VIA1,
+                         load, port_labels, region, report, usage)
+
 PORTS = {"IN": 8, "OUT": 10, "VDD": 8, "VSS": 8}
-METALS = {8: "Metal1", 10: "Metal2"}
-LABEL_DATATYPES = (0, 25)
 LENGTH = 0.13
 
 
@@ -29,37 +29,8 @@ def parse_plan(text):
     return plan
 
 
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, top):
-    found = []
-    for layer in METALS:
-        for datatype in LABEL_DATATYPES:
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                continue
-            shapes = top.begin_shapes_rec(index)
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_text():
-                    point = db.Point() + (shapes.trans() * shape.text.trans).disp
-                    found.append((shape.text.string, layer, point))
-                shapes.next()
-    return found
-
-
 def polygons(area):
     return sorted(area.each(), key=lambda polygon: polygon.bbox().center().x)
-
-
-def piece(area, probe):
-    """The merged polygons of area that touch probe, as a region."""
-    return area.interacting(probe)
 
 
 def within(box, left, right):
@@ -67,14 +38,10 @@ def within(box, left, right):
 
 
 def check(path, plan):
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return ["the GDS has %d top cells, not one" % len(tops)]
-    top = tops[0]
+    layout, top, problems = load(path)
+    if top is None:
+        return problems
     dbu = layout.dbu
-    problems = []
 
     activ = region(layout, top, ACTIV)
     poly = region(layout, top, GATPOLY)
@@ -131,17 +98,12 @@ def check(path, plan):
         return None
 
     # port labels on metal
-    placed = labels(layout, top)
-    metal = {8: metal1, 10: metal2}
     nets = {}
-    for name, layer in PORTS.items():
-        here = [(where, point) for text, where, point in placed if text == name]
+    for name, here in port_labels(layout, top, {8: metal1, 10: metal2}, PORTS):
+        layer = PORTS[name]
         if not here:
             problems.append("port %s has no label" % name)
-            continue
-        for where, point in here:
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            touched = metal[where].interacting(probe)
+        for where, point, touched in here:
             if where != layer:
                 problems.append("label %s is on %s, not %s" % (name, METALS[where], METALS[layer]))
             elif touched.is_empty():
@@ -199,20 +161,9 @@ def check(path, plan):
 
 def main(arguments):
     if len(arguments) != 2:
-        print(__doc__.strip().splitlines()[2])
-        return 2
+        return usage(__doc__)
     path, text = arguments
-    try:
-        plan = parse_plan(text)
-        problems = check(path, plan)
-    except Exception as error:
-        print("cannot read %s: %s" % (path, error))
-        return 2
-    for problem in problems:
-        print(problem)
-    if not problems:
-        print("ok")
-    return 1 if problems else 0
+    return report(path, lambda: check(path, parse_plan(text)))
 
 
 if __name__ == "__main__":

@@ -210,6 +210,11 @@ foreach {mutant status says} {
     } -result ok
 }
 
+test chain-readback-mutants-written {every mutant file is written and marked as a test bug} -body {
+    set files [glob -nocomplain -directory $chain_folder *.gds]
+    list [llength $files] [llength [split [exec grep -l {DELIBERATE TEST BUG} {*}$files < /dev/null] \n]]
+} -result {11 11}
+
 test chain-readback-wrong-plan {a chain read with another stage's fingers fails} -body {
     chain_readback [file join $::root build gds inverter_chain.gds] [string map {5x0.9/ 4x0.9/} $chain_default]
 } -result {1 {stage 3 nmos has 5 fingers, not 4}}

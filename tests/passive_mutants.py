@@ -9,16 +9,7 @@ import sys
 import klayout.db as db
 
 import passive_readback as readback
-
-WARNING = "DELIBERATE TEST BUG %s"
-
-
-def load(path):
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.top_cells()[0]
-    top.flatten(True)
-    return layout, top
+from layout_read import ACTIV, GATPOLY, METAL1, erase_label, move_label, swap_labels, texts, write_mutants
 
 
 def shapes(layout, top, pair):
@@ -41,22 +32,6 @@ def containing(layout, top, pair, point):
     raise ValueError("no shape on %d/%d at %s" % (pair + (point,)))
 
 
-def texts(layout, top, metal, name):
-    found = []
-    for datatype in readback.LABEL_DATATYPES:
-        index = layout.find_layer(metal, datatype)
-        if index is None:
-            continue
-        found += [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == name]
-    if not found:
-        raise ValueError("no label " + name)
-    return found
-
-
-def move_text(shape, dx, dy):
-    shape.text = shape.text.moved(dx, dy)
-
-
 # rppd array
 
 def bars(layout, top):
@@ -65,7 +40,7 @@ def bars(layout, top):
 
 def head(layout, top, bar, end):
     box = bars(layout, top)[bar - 1].bbox()
-    for shape in boxes(layout, top, readback.GATPOLY):
+    for shape in boxes(layout, top, GATPOLY):
         other = shape.bbox()
         if other.left < box.right and other.right > box.left:
             if (end == "top") == (other.center().y > box.center().y):
@@ -90,7 +65,7 @@ def cut_strap(layout, top, bar, end):
     block = extblock(layout, top).bbox()
     y = block.top + 100 if end == "top" else block.bottom - 200
     gap = db.Region(db.Box(box.left - 100, y, box.right + 100, y + 100))
-    metal = shapes(layout, top, readback.METAL1)
+    metal = shapes(layout, top, METAL1)
     kept = db.Region(metal) - gap
     metal.clear()
     metal.insert(kept)
@@ -100,21 +75,9 @@ def strap(layout, top, bar):
     """Strap a signal bar's top head to the tap ring on metal1."""
     box = bars(layout, top)[bar - 1].bbox()
     pad = head(layout, top, bar, "top").bbox()
-    ring = db.Region(shapes(layout, top, readback.ACTIV))
+    ring = db.Region(shapes(layout, top, ACTIV))
     inner = min(piece.bbox().bottom for piece in ring.each() if piece.bbox().bottom > pad.top)
-    shapes(layout, top, readback.METAL1).insert(db.Box(box.left + 20, pad.center().y, box.right - 20, inner + 200))
-
-
-def swap_labels(layout, top, metal, first, second):
-    one, other = texts(layout, top, metal, first)[0], texts(layout, top, metal, second)[0]
-    here, there = one.text.trans.disp, other.text.trans.disp
-    move_text(one, there.x - here.x, there.y - here.y)
-    move_text(other, here.x - there.x, here.y - there.y)
-
-
-def erase_label(layout, top, metal, name):
-    for shape in texts(layout, top, metal, name):
-        shape.shapes().erase(shape)
+    shapes(layout, top, METAL1).insert(db.Box(box.left + 20, pad.center().y, box.right - 20, inner + 200))
 
 
 def add_label(layout, top, metal, name, point):
@@ -142,7 +105,7 @@ RPPD = [
     ("rppd_signal_strapped", lambda l, t: strap(l, t, 2)),
     ("rppd_labels_swapped", lambda l, t: swap_labels(l, t, 10, "R1A", "R2A")),
     ("rppd_label_deleted", lambda l, t: erase_label(l, t, 10, "R3B")),
-    ("rppd_label_off_metal", lambda l, t: move_text(texts(l, t, 10, "R2B")[0], 0, -1000)),
+    ("rppd_label_off_metal", lambda l, t: move_label(l, t, 10, "R2B", 0, -1000)),
     ("rppd_vss_label_deleted", lambda l, t: erase_label(l, t, 8, "VSS")),
     ("rppd_extra_label", lambda l, t: add_label(l, t, 10, "R5A", head(l, t, 1, "top").bbox().center())),
 ]
@@ -244,15 +207,8 @@ SOURCES = (("rppd_array.gds", RPPD), ("cmim_array.gds", CMIM), ("cmim_array_cc.g
 
 def main(arguments):
     source_folder, folder = arguments
-    os.makedirs(folder, exist_ok=True)
     for source, mutants in SOURCES:
-        for name, damage in mutants:
-            layout, top = load(os.path.join(source_folder, source))
-            damage(layout, top)
-            options = db.SaveLayoutOptions()
-            options.libname = WARNING % name
-            layout.write(os.path.join(folder, name + ".gds"), options)
-            print(name)
+        write_mutants(os.path.join(source_folder, source), mutants, folder, flatten=True)
 
 
 if __name__ == "__main__":

@@ -8,16 +8,11 @@ import sys
 
 import klayout.db as db
 
+from layout_read import ACTIV, CONT, GATPOLY, LABEL_DATATYPES, METAL1, METAL2, VIA1, load, region, report, usage
+
 GRID = 0.005
 ENCLOSURE = 0.18
-LABEL_DATATYPES = (0, 25)
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 
@@ -30,24 +25,6 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-
-
-def load(path):
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return layout, None, ["the GDS has %d top cells, not one" % len(tops)]
-    top = tops[0]
-    top.flatten(True)
-    return layout, top, []
-
-
-def region(layout, top, pair):
-    index = layout.find_layer(*pair)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def inside_point(polygon):
@@ -317,28 +294,23 @@ def check_cmim(layout, top, units, groups, rows):
 CHECKS = {"rppd": (check_rppd, 2), "cmim": (check_cmim, 3)}
 
 
+def read(path, check, counts):
+    layout, top, problems = load(path, flatten=True)
+    if top is None:
+        return problems
+    return check(layout, top, *counts)
+
+
 def main(arguments):
     if len(arguments) < 2 or arguments[0] not in CHECKS or len(arguments) != CHECKS[arguments[0]][1] + 2:
-        print(__doc__.strip().splitlines()[2])
-        return 2
+        return usage(__doc__)
     check, _ = CHECKS[arguments[0]]
     path = arguments[1]
     counts = arguments[2:]
     if not all(value.isdigit() and int(value) > 0 for value in counts):
         print("counts %s are not whole numbers of 1 or more" % " ".join(counts))
         return 2
-    try:
-        layout, top, problems = load(path)
-        if top is not None:
-            problems = check(layout, top, *(int(value) for value in counts))
-    except Exception as error:
-        print("cannot read %s: %s" % (path, error))
-        return 2
-    for problem in problems:
-        print(problem)
-    if not problems:
-        print("ok")
-    return 1 if problems else 0
+    return report(path, lambda: read(path, check, [int(value) for value in counts]))
 
 
 if __name__ == "__main__":

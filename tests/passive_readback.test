@@ -8,7 +8,7 @@ set passive_scratch [scratch passive_readback_test]
 # run the checker and return its exit code and output
 proc passive_readback {args} {
     set status 0
-    if {[catch {exec $::python $::passive_checker {*}$args 2>@1} output options]} {
+    if {[catch {exec $::python -B $::passive_checker {*}$args 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
         if {$status eq ""} {set status crash}
     }
@@ -90,13 +90,7 @@ foreach {mutant status says} {
 
 test passive-readback-mutants-written {every mutant file is written and marked as a test bug} -body {
     set files [glob -nocomplain -directory $passive_folder *.gds]
-    set marked 0
-    foreach path $files {
-        set handle [open $path rb]
-        if {[string first "DELIBERATE TEST BUG" [read $handle 200]] >= 0} {incr marked}
-        close $handle
-    }
-    list [llength $files] $marked
+    list [llength $files] [llength [split [exec grep -l {DELIBERATE TEST BUG} {*}$files < /dev/null] \n]]
 } -result {34 34}
 
 test passive-readback-rppd-wrong-count {an rppd array read with the wrong count fails} -body {

@@ -173,7 +173,8 @@ test pulse-gate-readback-garbled-file {a garbled GDS cannot pass} -body {
     lindex [pulse_readback [file join $::root tests cases garbled.gds] $pulse_widths] 0
 } -result 2
 
-# a copy drawn with the nmos stack the other way up, START below END
+# deliberate test bug: a copy drawn with the nmos stack the other way up,
+# START below END, under a cell name that says so
 set pulse_swapped [file join $pulse_scratch stack_swapped.gds]
 set pulse_swap_script [string map [list @root@ $::root @gds@ $pulse_swapped] {
     namespace eval shelf {}
@@ -188,7 +189,7 @@ set pulse_swap_script [string map [list @root@ $::root @gds@ $pulse_swapped] {
     } else {
         set swapped [string map $map $body]
         proc shelf::pulse_gate {args} $swapped
-        shelf::pulse_gate name stack_swapped
+        shelf::pulse_gate name deliberate_test_bug_stack_swapped
         gds write @gds@
         puts "stack swapped"
     }
@@ -221,5 +222,10 @@ foreach {mutant says} {
         expr {$status == 1 && [llength [lsearch -all -glob [split $output \n] $says]] == 1 ? "caught" : "$status: $output"}
     } -result caught
 }
+
+test pulse-gate-readback-mutants-written {every mutant file is written and marked as a test bug} -body {
+    set files [glob -nocomplain -directory $pulse_mutants *.gds]
+    list [llength $files] [llength [split [exec grep -l {DELIBERATE TEST BUG} {*}$files < /dev/null] \n]]
+} -result {8 8}
 
 file delete -force $pulse_scratch

@@ -9,18 +9,13 @@ import sys
 
 import klayout.db as db
 
+from layout_read import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, VIA1, load, report, usage
+
 PORTS = ("START", "END", "OUT", "VDD", "VSS")
+WIDTHS = ("gate_n", "gate_p", "hold", "final_n", "final_p")
 LENGTH = 0.13
 GRID = 0.005
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
 LABELS = {METAL1: (8, 25), METAL2: (10, 25)}
 
 # kind, gate net, the two channel nets, width parameter
@@ -129,12 +124,9 @@ def labels(layout, top, l2n, metals):
 
 
 def check(path, widths, finger):
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return ["the GDS has %d top cells, not one" % len(tops)]
-    top = tops[0]
+    layout, top, problems = load(path)
+    if top is None:
+        return problems
     l2n, metals = extract(layout, top)
     owners, problems = labels(layout, top, l2n, metals)
     circuit = l2n.netlist().circuit_by_name(top.name)
@@ -201,23 +193,17 @@ def check(path, widths, finger):
     return problems
 
 
+def parse(values):
+    """The widths by key and the finger width, from the arguments after the path."""
+    numbers = [float(value) for value in values]
+    return dict(zip(WIDTHS, numbers[:5])), numbers[5]
+
+
 def main(arguments):
     if len(arguments) != 7:
-        print(__doc__.strip().splitlines()[2])
-        return 2
+        return usage(__doc__)
     path = arguments[0]
-    try:
-        values = [float(value) for value in arguments[1:]]
-        widths = dict(zip(("gate_n", "gate_p", "hold", "final_n", "final_p"), values[:5]))
-        problems = check(path, widths, values[5])
-    except Exception as error:
-        print("cannot read %s: %s" % (path, error))
-        return 2
-    for problem in problems:
-        print(problem)
-    if not problems:
-        print("ok")
-    return 1 if problems else 0
+    return report(path, lambda: check(path, *parse(arguments[1:])))
 
 
 if __name__ == "__main__":

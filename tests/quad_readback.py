@@ -8,39 +8,15 @@ import sys
 
 import klayout.db as db
 
+from layout_read import ACTIV, GATPOLY, METALS, PSD, VIA1, load, port_labels, region, report, usage
+
 GRID = 0.005
 PORTS = ("DA", "SA", "DB", "SB", "G", "VSS")
-METALS = {8: "Metal1", 10: "Metal2"}
-LABEL_DATATYPES = (0, 25)
-
-
-def region(layout, top, layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, top):
-    found = []
-    for layer in METALS:
-        for datatype in LABEL_DATATYPES:
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                continue
-            shapes = top.begin_shapes_rec(index)
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_text():
-                    point = db.Point() + (shapes.trans() * shape.text.trans).disp
-                    found.append((shape.text.string, layer, point))
-                shapes.next()
-    return found
 
 
 def units_of(layout, top, gates):
     """Group the gates by the diffusion island they cross, islands sorted by x."""
-    diffusion = region(layout, top, 1, 0) - region(layout, top, 1, 0).interacting(region(layout, top, 14, 0))
+    diffusion = region(layout, top, ACTIV) - region(layout, top, ACTIV).interacting(region(layout, top, PSD))
     islands = sorted(diffusion.each(), key=lambda polygon: polygon.bbox().center().x)
     units = []
     for island in islands:
@@ -50,17 +26,13 @@ def units_of(layout, top, gates):
 
 
 def check(path, fingers, dummies):
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return ["the GDS has %d top cells, not one" % len(tops)]
-    top = tops[0]
+    layout, top, problems = load(path)
+    if top is None:
+        return problems
     dbu = layout.dbu
-    problems = []
 
     # units from the gates
-    gates = region(layout, top, 5, 0) & region(layout, top, 1, 0)
+    gates = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
     expected = 4 * fingers + 2 * dummies
     if gates.count() != expected:
         problems.append("%d gate fingers, not %d" % (gates.count(), expected))
@@ -71,17 +43,12 @@ def check(path, fingers, dummies):
         return problems
 
     # port labels on metal
-    metal = {layer: region(layout, top, layer, 0) for layer in METALS}
-    placed = labels(layout, top)
+    metal = {layer: region(layout, top, (layer, 0)) for layer in METALS}
     nets = {}
-    for name in PORTS:
-        here = [(layer, point) for text, layer, point in placed if text == name]
+    for name, here in port_labels(layout, top, metal, PORTS):
         if not here:
             problems.append("port %s has no label" % name)
-            continue
-        for layer, point in here:
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            touched = metal[layer].interacting(probe)
+        for layer, point, touched in here:
             if touched.is_empty():
                 problems.append("label %s at (%.3f, %.3f) is not on %s"
                                 % (name, point.x * dbu, point.y * dbu, METALS[layer]))
@@ -89,7 +56,7 @@ def check(path, fingers, dummies):
                 nets[name] = touched
 
     # role of each inner unit from the metal2 track its vias land on
-    vias = region(layout, top, 19, 0)
+    vias = region(layout, top, VIA1)
     roles = []
     for unit in units[1:5]:
         left = min(box.left for box in unit) - int(0.5 / dbu)
@@ -120,20 +87,9 @@ def check(path, fingers, dummies):
 
 def main(arguments):
     if len(arguments) != 3:
-        print(__doc__.strip().splitlines()[2])
-        return 2
+        return usage(__doc__)
     path, fingers, dummies = arguments
-    try:
-        fingers, dummies = int(fingers), int(dummies)
-        problems = check(path, fingers, dummies)
-    except Exception as error:
-        print("cannot read %s: %s" % (path, error))
-        return 2
-    for problem in problems:
-        print(problem)
-    if not problems:
-        print("ok")
-    return 1 if problems else 0
+    return report(path, lambda: check(path, int(fingers), int(dummies)))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ set readback_scratch [scratch readback_test]
 # run the checker and return its exit code and output
 proc readback {path fingers dummies} {
     set status 0
-    if {[catch {exec $::python $::checker $path $fingers $dummies 2>@1} output options]} {
+    if {[catch {exec $::python -B $::checker $path $fingers $dummies 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
         if {$status eq ""} {set status crash}
     }
@@ -31,7 +31,7 @@ test readback-quad-count {every switch quad of the library is read back} -body {
 
 # damaged copies of the default cell
 set folder [file join $readback_scratch quad_mutants]
-exec $::python [file join $::root tests quad_mutants.py] [file join $::root build gds switch_quad.gds] $folder
+exec $::python -B [file join $::root tests quad_mutants.py] [file join $::root build gds switch_quad.gds] $folder
 
 foreach {mutant status says} {
     b_right_at_grid      0 ok
@@ -49,6 +49,11 @@ foreach {mutant status says} {
         expr {$got == $status && [string match *$says* $output] ? "ok" : "$got: $output"}
     } -result ok
 }
+
+test readback-mutants-written {every mutant file is written and marked as a test bug} -body {
+    set files [glob -nocomplain -directory $folder *.gds]
+    list [llength $files] [llength [split [exec grep -l {DELIBERATE TEST BUG} {*}$files < /dev/null] \n]]
+} -result {9 9}
 
 test readback-wrong-count {a quad read with the wrong finger count fails} -body {
     lindex [readback [file join $::root build gds switch_quad.gds] 5 2] 0

@@ -40,7 +40,7 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | scratch folders | tests/scratch.test | none | none | 0.02 (wall, whole file) |
 | passive arrays | tests/passives.test, one deck for each rppd and cap_cmim cell and the planted netlists | extracted cells | tt | 5.2 (whole file, one core) |
 
-The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 33 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
+The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 34 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
 
 The LO path step is not part of CI either. Its tests read the record and run the lo deck only in the short forms of the table above.
 
