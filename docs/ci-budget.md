@@ -4,13 +4,13 @@ CI must end within 50 minutes on a 2-core machine (15 minutes on 8), and the sig
 
 ## Runs
 
-The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the thirteen cells: four switch quads, five rppd arrays and four cap_cmim arrays.
+The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the seventeen cells: four switch quads, five rppd arrays, four cap_cmim arrays, three inverter chains and the pulse gate.
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
-| drc | the thirteen cells of signoff/shelf.toml | n/a | n/a | n/a | none | 16.2 |
-| lvs | the same | n/a | n/a | n/a | none | 10.4 |
-| pex | the same | n/a | n/a | n/a | none | 11.6 |
+| drc | the seventeen cells of signoff/shelf.toml | n/a | n/a | n/a | none | 13.3 |
+| lvs | the same | n/a | n/a | n/a | none | 8.1 |
+| pex | the same | n/a | n/a | n/a | none | 9.9 |
 | spec | no bench yet | 7 listed | none | none | n/a | 0.0 |
 
 ## Own test runs
@@ -39,8 +39,10 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | block area | tests/area.test, planted signoff reports | none | none | 1.7 (wall, whole file, 2 cores) |
 | scratch folders | tests/scratch.test | none | none | 0.02 (wall, whole file) |
 | passive arrays | tests/passives.test, one deck for each rppd and cap_cmim cell and the planted netlists | extracted cells | tt | 5.2 (whole file, one core) |
+| coupling and area of the cap arrays | tests/coupling.test, planted netlists and layouts and the extracted cap arrays, no simulation | none | none | 1.8 (wall, whole file, 2 cores) |
+| LO chain and pulse gate | tests/lo_cells.test, the chain bench on the schematic and one extracted LO path settled for 2 periods, both at tt | study_core, extracted cells | tt | 16 (wall, whole file, 2 cores) |
 
-The generator tests (tests/generator.test, 144 cases in one Magic run) take 1.5 s and the read-back of the rppd and cap_cmim arrays with its 34 damaged copies (tests/passive_readback.test) 7.4 s, each whole file on one core.
+The generator tests (tests/generator.test, 233 cases of five generators in one Magic run) take 4.0 s. The read-backs take 6.9 s for the rppd and cap_cmim arrays with their 34 damaged copies (tests/passive_readback.test), 2.7 s for the inverter chains with 11 (tests/chain_readback.test), 2.2 s for the pulse gate with 8 and one drawn with its stack swapped (tests/pulse_gate.test) and 1.8 s for the switch quads with 9 (tests/readback.test), each whole file on two cores.
 
 The LO path step is not part of CI either. Its tests read the record and run the lo deck only in the short forms of the table above.
 
@@ -61,7 +63,10 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | whole | `.ci/run` on a fresh clone with an empty HOME | 230.2 | 330.7 |
 | whole, with the LO path tests (623 cases) | `.ci/run` on a fresh clone with an empty HOME | 282.8 | 418.6 |
 | whole, with the DC-block, VB start and area tests (751 cases) | `.ci/run` on a fresh clone with an empty HOME | 362.0 | 517.5 |
+| whole, with the packed cap arrays, the inverter chains and the pulse gate (1070 cases) | `.ci/run` on a fresh clone with an empty HOME | 271.3 | 412.5 |
 
-The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the last row that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the last run signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The whole run now uses about 12% of the 50-minute budget.
+The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the last row that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the last run signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run now uses about 9% of the 50-minute budget.
+
+`make characterise-lo` is not part of CI either. Its 16 ngspice runs of the LO chain and the pulse gate, on their schematics and extractions at three corners, took 68 s on 4 cores.
 
 `make characterise` is not part of CI. Its 42 ngspice runs of the switch quad took 8 s on one core.
