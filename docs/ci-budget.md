@@ -65,7 +65,7 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | whole, with the DC-block, VB start and area tests (751 cases) | `.ci/run` on a fresh clone with an empty HOME | 362.0 | 517.5 |
 | whole, with the packed cap arrays, the inverter chains and the pulse gate (1070 cases) | `.ci/run` on a fresh clone with an empty HOME | 271.3 | 412.5 |
 
-The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the last row that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the last run signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run now uses about 9% of the 50-minute budget.
+The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the row with the DC-block, VB start and area tests that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the run of 60862a2 signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run now uses about 9% of the 50-minute budget.
 
 `make characterise-lo` is not part of CI either. Its 16 ngspice runs of the LO chain and the pulse gate, on their schematics and extractions at three corners, took 68 s on 4 cores.
 
