@@ -34,7 +34,12 @@ proc lo::width {value} {
 proc lo::device {name drain gate source body kind width} {
     variable finger
     set fingers [expr {max(1, int(ceil(double($width) / $finger - 1e-9)))}]
-    set each [expr {max(0.15, round(double($width) / $fingers * 100) / 100.0)}]
+    set each [expr {round(double($width) / $fingers * 100) / 100.0}]
+    # a finger under the kit's smallest device is refused, never widened,
+    # because the drawn cells could not match it
+    if {$each < 0.15 - 1e-9} {
+        error "$name: $width um in fingers of at most $finger um gives fingers of $each um, under 0.15 um"
+    }
     set z1 0.34
     set z2 0.38
     if {$fingers % 2} {

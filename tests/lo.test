@@ -60,6 +60,26 @@ proc lo_result {name} {
 }
 
 # parsing
+test lo-device-finger-at-minimum {a device split into fingers of exactly 0.15 um is written} -body {
+    set saved $lo::finger
+    set lo::finger 0.15
+    try {
+        llength [split [lo::device xn n1 in vss vss nmos 0.3] \n]
+    } finally {
+        set lo::finger $saved
+    }
+} -result 2
+
+test lo-device-finger-under-minimum {a device split into fingers under 0.15 um is refused, not widened} -body {
+    set saved $lo::finger
+    set lo::finger 0.15
+    try {
+        lo::device xn n1 in vss vss nmos 0.31
+    } finally {
+        set lo::finger $saved
+    }
+} -returnCodes error -match glob -result {xn: 0.31 um in fingers of at most 0.15 um gives fingers of 0.1 um, under 0.15 um}
+
 test lo-parse-good {a whole ngspice log reads} -body {
     set result [lo::parse [lo_case good.txt]]
     list [dict get $result window] [dict get $result phase lo_p1] [dict get $result chain] \
