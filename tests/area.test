@@ -1,7 +1,38 @@
 set area_cases [file join $::root tests cases area]
-file mkdir [file join $::root build]
-set area_scratch [exec mktemp -d [file join $::root build area.XXXXXX]]
+set area_scratch [scratch area_test]
 set area_doc [file join $area_scratch area.md]
+
+# a copy of the fixed sizes in the scratch folder with its first line replaced
+# by note and each old text of changes replaced once; a change that does not
+# apply stops the file
+proc area_sizes {name note changes} {
+    set handle [open [file join $::area_cases sizes.tcl]]
+    set text [read $handle]
+    close $handle
+    set text "# $note\n[string range $text [expr {[string first \n $text] + 1}] end]"
+    foreach {old new} $changes {
+        set at [string first $old $text]
+        if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {error "$name: '$old' is not in the fixed sizes once"}
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    set path [file join $::area_scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set area_divider [area_sizes sizes_divider.tcl \
+    "a copy of the fixed sizes with the vb divider (form 3), which has no diode" \
+    {"variable vb_form 1\n" "variable vb_form 3\n"}]
+set area_broken [area_sizes sizes_broken.tcl "deliberate test bug: an unclosed brace" \
+    [list "variable lo_first 1.5\n" "variable lo_first \{1.5\n"]]
+set area_garbled [area_sizes sizes_garbled.tcl "deliberate test bug: vb_wd is no number" \
+    {"variable vb_wd 200\n" "variable vb_wd 2OO\n"}]
+set area_no_taper [area_sizes sizes_no_taper.tcl "deliberate test bug: no lo_taper" \
+    {"    variable lo_taper 2.99\n" ""}]
+set area_form [area_sizes sizes_form.tcl "deliberate test bug: vb_form 4, which is no form" \
+    {"variable vb_form 1\n" "variable vb_form 4\n"}]
 
 # exit status and output of area.tcl on a planted report and the fixed sizes
 proc area_run {report args} {
@@ -152,7 +183,7 @@ test area-density {the drawn LO cells' area per um of gate width is printed, and
 } -result {good 2.99 1.79 1 1 0 lo_pulse_dense 2.99 4.48 1 1 0 lo_pulse_sparse 2.99 4.48 1 0 1 lo_chain_sparse 4.48 1.79 1 0 1}
 
 test area-divider {a VB divider has no diode row, and routing covers the drawn cells alone} -body {
-    lassign [area_run report_good -sizes [file join $area_cases sizes_divider.tcl]] status output
+    lassign [area_run report_good -sizes $area_divider] status output
     set text [area_read_doc]
     list $status [llength [area_rows $output]] [regexp {VB diode \|} $output] \
         [regexp {\| routing \| 1 \| 1690\.0 \| 1690\.0 \| 20% of the 8449\.9 um2 of drawn cells, about} $output] \
@@ -193,10 +224,10 @@ test area-sizes {a missing, broken or garbled sizes file fails, and so does a mi
     set results {}
     foreach {name options} [list \
         missing [list -sizes [file join $area_cases sizes_nokit.tcl]] \
-        broken [list -sizes [file join $area_cases sizes_broken.tcl]] \
-        garbled [list -sizes [file join $area_cases sizes_garbled.tcl]] \
-        no_taper [list -sizes [file join $area_cases sizes_no_taper.tcl]] \
-        form [list -sizes [file join $area_cases sizes_form.tcl]] \
+        broken [list -sizes $area_broken] \
+        garbled [list -sizes $area_garbled] \
+        no_taper [list -sizes $area_no_taper] \
+        form [list -sizes $area_form] \
         library [list -library [file join $area_cases library_nokit.tcl]]] {
         lassign [area_run report_good {*}$options] status output
         lappend results $name $status [file exists $area_doc]
@@ -211,7 +242,7 @@ test area-sizes-reasons {the sizes failures say what is wrong} -body {
         sizes_no_taper.tcl "sizes *sizes_no_taper.tcl has no sizes::lo_taper"
         sizes_form.tcl "sizes *sizes_form.tcl: sizes::vb_form is '4', not 1, 2 or 3"
     } {
-        lassign [area_run report_good -sizes [file join $area_cases $name]] status output
+        lassign [area_run report_good -sizes [file join $area_scratch $name]] status output
         string match $pattern [lindex [area_reasons $output] 0]
     }
 } -result {1 1 1 1}
