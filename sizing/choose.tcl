@@ -24,6 +24,9 @@ namespace eval choose {
         phase_3sigma   max 2    0.5  deg
         idd_ma         max 3    0.5  mA
     }
+
+    # scores closer than this to a whole number are that number
+    variable resolution 1e-9
 }
 
 proc choose::names {{table limits}} {
@@ -48,13 +51,22 @@ proc choose::number {name value} {
 
 # margin of a figure over its limit in units of the margin it must keep,
 # so 1 is just enough and below 0 fails the limit
+# (1.65 - 1.60) / 0.05 reads 0.9999999999999964, so a score within the
+# resolution of a whole number is taken as that number: a figure exactly at
+# its limit or its kept margin then scores exactly 0 or 1
 proc choose::score {name value {table limits}} {
+    variable resolution
     set value [choose::number $name $value]
     set row [choose::limit $name $table]
     set limit [dict get $row limit]
     set margin [dict get $row margin]
-    if {[dict get $row sense] eq "min"} {return [expr {($value - $limit) / $margin}]}
-    return [expr {($limit - $value) / $margin}]
+    if {[dict get $row sense] eq "min"} {
+        set score [expr {($value - $limit) / $margin}]
+    } else {
+        set score [expr {($limit - $value) / $margin}]
+    }
+    set whole [expr {double(round($score))}]
+    expr {abs($score - $whole) <= $resolution ? $whole : $score}
 }
 
 proc choose::scores {figures {table limits}} {

@@ -182,6 +182,12 @@ proc sizing::mean_sigma {values what} {
     list $mean [expr {sqrt($sum / ($count - 1))}]
 }
 
+# pulse peak of a run, the lowest of its phases
+proc sizing::lo_peak {peaks what} {
+    if {![dict size $peaks]} {error "$what: no pulse peak"}
+    tcl::mathfunc::min {*}[lmap {phase value} $peaks {choose::number "$what peak $phase" $value}]
+}
+
 # figures of every combination from the records; complete says whether the
 # screened combinations must have their samples and mixer runs
 proc sizing::derive_lo {derived records {complete 1}} {
@@ -270,7 +276,7 @@ proc sizing::derive_lo {derived records {complete 1}} {
             set currents [lmap case [dict keys $cases] {choose::number "$id $case idd_ma" [dict get $row cases $case idd_ma]}]
             dict set row idd_ma [tcl::mathfunc::max {*}$currents]
             foreach corner {ss_cold ss_hot} {
-                dict set row peak_$corner [tcl::mathfunc::min {*}[dict values [dict get $row cases $corner peak_v]]]
+                dict set row peak_$corner [sizing::lo_peak [dict get $row cases $corner peak_v] "$id $corner"]
             }
             set inputs {}
             foreach case [dict keys $cases] {lappend inputs {*}[dict values [dict get $row cases $case input_ff]]}
@@ -436,7 +442,7 @@ proc sizing::report_lo {derived lo pick} {
         set figures [dict get $row cases $case]
         set mean [lmap value [dict values [dict get $figures duty_pct]] {sizing::f %.1f $value}]
         set edges [lmap value [dict values [dict get $figures duty_edge_pct]] {sizing::f %.1f $value}]
-        lappend out "| $corner | $supply | [join $mean /] | [join $edges /] | [sizing::f %.2f [tcl::mathfunc::min {*}[dict values [dict get $figures peak_v]]]] | [sizing::f %+.3f [dict get $figures phase_error_deg]] | [sizing::f %.3f [dict get $figures idd_ma]] |"
+        lappend out "| $corner | $supply | [join $mean /] | [join $edges /] | [sizing::f %.2f [sizing::lo_peak [dict get $figures peak_v] "$id $case"]] | [sizing::f %+.3f [dict get $figures phase_error_deg]] | [sizing::f %.3f [dict get $figures idd_ma]] |"
     }
     lappend out ""
     set tt [dict get $row cases tt]

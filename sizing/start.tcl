@@ -13,6 +13,11 @@ namespace eval start {
     variable headroom 0.1
     variable recovery_limit 500e-9
 
+    # margins are kept to 1 nV and 1 fs, because 500 lo periods of 1 ns read
+    # 1e-22 s past 500 ns in floating point
+    variable level_resolution 1e-9
+    variable time_resolution 1e-15
+
     # the waveform must start at the printed rest vb
     variable rest_match 1e-6
 }
@@ -215,16 +220,24 @@ proc start::figures {parsed {vcm 0.6} {band 0.010}} {
         vcm_v [expr {double($vcm)}] band_v [expr {double($band)}]
 }
 
+# a value to the nearest whole number of steps of the resolution
+proc start::snap {value resolution} {
+    set steps [expr {round(1.0 / $resolution)}]
+    expr {round($value * $steps) / double($steps)}
+}
+
 # lowest vb at least vcm + 0.1 V and recovery within 500 ns, each with its margin
 proc start::bounds {figures} {
     variable headroom
     variable recovery_limit
+    variable level_resolution
+    variable time_resolution
     foreach name {vb_lowest_v vcm_v recovery_s} {
         if {![dict exists $figures $name]} {error "the figures have no $name"}
         set $name [mixer::value [dict get $figures $name] $name]
     }
-    set level_margin [expr {$vb_lowest_v - ($vcm_v + $headroom)}]
-    set time_margin [expr {$recovery_limit - $recovery_s}]
+    set level_margin [start::snap [expr {$vb_lowest_v - ($vcm_v + $headroom)}] $level_resolution]
+    set time_margin [start::snap [expr {$recovery_limit - $recovery_s}] $time_resolution]
     set result [expr {$level_margin >= 0 && $time_margin >= 0 ? "pass" : "fail"}]
     dict create result $result lowest_margin_v $level_margin recovery_margin_s $time_margin
 }

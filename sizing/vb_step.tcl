@@ -351,6 +351,16 @@ proc sizing::vb_choose {variants} {
     return $best
 }
 
+# whether the hand dip lies within the check's share of the simulated dip,
+# above or below it; both sides are taken in whole nanovolts, because a hand
+# dip of 0.15 V reads 0.05000000000000002 V under a simulated 0.2 V
+proc sizing::vb_within {hand dip} {
+    variable vb_check_share
+    set hand [mixer::value $hand "hand dip"]
+    set dip [mixer::value $dip "simulated dip"]
+    expr {round(1e9 * abs($hand - $dip)) <= round(1e9 * $vb_check_share * $dip)}
+}
+
 # figures of every variant of the plan from the records, the choice of each
 # rest state and the hand-dip check; a run of the plan that is missing, or a
 # run that is not in the plan, is an error
@@ -358,7 +368,6 @@ proc sizing::derive_vb {records point} {
     variable vb_corners
     variable vb_rests
     variable vb_check
-    variable vb_check_share
     set plan [sizing::vb_plan $point]
     set mos [sizing::vb_mos_records $records]
     set runs {}
@@ -435,7 +444,7 @@ proc sizing::derive_vb {records point} {
     }
     set checked [dict get $rows $check_id]
     if {[dict exists $checked unrecovered]} {error "the hand-dip check's run has not recovered: [dict get $checked unrecovered]"}
-    set within [expr {abs([dict get $checked hand_v] - [dict get $checked dip_v]) <= $vb_check_share * [dict get $checked dip_v]}]
+    set within [sizing::vb_within [dict get $checked hand_v] [dict get $checked dip_v]]
     set check [dict create id $check_id rest $rest corner $corner within $within figures $checked rows $rows]
 
     dict create point $point plan $plan mos $mos variants $variants choice $choice check $check stress $stress

@@ -110,6 +110,7 @@ foreach {name groups result} {
 # cmim_array_cc against its 2 fF limit, through the whole check
 set coupling_under [coupling_check [coupling_case under_limit] -report [file join $coupling_scratch under.md] cmim_array_cc]
 set coupling_over [coupling_check [coupling_case over_limit] cmim_array_cc]
+set coupling_at [coupling_check [coupling_case at_limit] cmim_array_cc]
 
 test coupling-limit-under {1.999 fF between two groups of cmim_array_cc passes} -body {
     lrange [coupling_rows $coupling_under 7] 0 1
@@ -118,6 +119,10 @@ test coupling-limit-under {1.999 fF between two groups of cmim_array_cc passes} 
 test coupling-limit-over {2.001 fF between two groups of cmim_array_cc fails the check} -body {
     lrange [coupling_rows $coupling_over 7] 0 1
 } -result {1 {cmim_array_cc {1 and 2} 2.001 PLUS1-PLUS2 1.200 2 fail}}
+
+test coupling-limit-at {exactly 2.000 fF in five capacitors between two groups of cmim_array_cc passes} -body {
+    lrange [coupling_rows $coupling_at 7] 0 1
+} -result {0 {cmim_array_cc {1 and 2} 2.000 PLUS1-PLUS2 1.333 2 pass}}
 
 test coupling-limit-other-pairs {the other pairs of the 2.001 fF case are listed and pass} -body {
     lmap row [lrange [coupling_rows $coupling_over 7] 2 end] {lrange $row 1 end}

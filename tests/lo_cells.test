@@ -17,28 +17,47 @@ proc cells_ps {values} {
     return $result
 }
 
+# the chosen candidate and its study run from the sizing record, read on the
+# first call from a test, so that a record that cannot be read fails the tests
+# that need it
+proc cells_chosen {what} {
+    if {![info exists ::cells_chosen_result]} {
+        if {[catch {
+            set candidate [lo_cells::candidate]
+            dict create candidate $candidate study [lo_cells::study $candidate]
+        } result]} {
+            set ::cells_chosen_result [list error $result]
+        } else {
+            set ::cells_chosen_result [list ok $result]
+        }
+    }
+    lassign $::cells_chosen_result status value
+    if {$status ne "ok"} {error $value}
+    dict get $value $what
+}
+
 # the real runs at tt: the schematic chain on its bench, the drive and
 # charge decks of the estimate, and the extracted path, which settles for
 # 2 periods in place of the 12 of make characterise-lo (0.01 point of duty
-# apart) and goes first, being the longest
-set cells_candidate [lo_cells::candidate]
-set cells_study [lo_cells::study $cells_candidate]
-set cells_point [dict get $cells_study point]
-set cells_error ""
-if {[catch {
-    bench::simulate_all [list \
-        [file join $cells_scratch path] [lo_cells::path_deck extracted tt $cells_candidate $cells_point {settle 2}] \
-        [file join $cells_scratch chain] [lo_cells::chain_deck schematic tt $cells_candidate $cells_point] \
-        [file join $cells_scratch drive_tt] [lo_cells::drive_deck $cells_candidate tt] \
-        [file join $cells_scratch charge_tt] [lo_charge::deck $cells_candidate tt {}]] 2
-} message]} {set cells_error $message}
-
+# apart) and goes first, being the longest; they run on the first call
 proc cells_run {what} {
+    if {![info exists ::cells_error]} {
+        set ::cells_error ""
+        if {[catch {
+            set candidate [cells_chosen candidate]
+            set point [dict get [cells_chosen study] point]
+            bench::simulate_all [list \
+                [file join $::cells_scratch path] [lo_cells::path_deck extracted tt $candidate $point {settle 2}] \
+                [file join $::cells_scratch chain] [lo_cells::chain_deck schematic tt $candidate $point] \
+                [file join $::cells_scratch drive_tt] [lo_cells::drive_deck $candidate tt] \
+                [file join $::cells_scratch charge_tt] [lo_charge::deck $candidate tt {}]] 2
+        } message]} {set ::cells_error $message}
+    }
     if {$::cells_error ne ""} {error $::cells_error}
     switch -- $what {
         chain {lo_cells::chain_figures [lo_cells::read_chain [file join $::cells_scratch chain] 2] 2}
         path {lo::figures [lo::parse [lo_cells::read_log [file join $::cells_scratch path]]]}
-        estimate {lo_cells::estimate $::cells_scratch $::cells_candidate}
+        estimate {lo_cells::estimate $::cells_scratch [cells_chosen candidate]}
     }
 }
 
@@ -49,13 +68,13 @@ test lo-cells-delay-tt {the schematic chain at tt reads every stage within the w
 } -result {6 {}}
 
 test lo-cells-width-tt {the extracted path at tt gives every phase the study's pulse width within 10%} -body {
-    set reference [lo_cells::widths [dict get $cells_study runs tt] [lo_cells::period]]
+    set reference [lo_cells::widths [dict get [cells_chosen study] runs tt] [lo_cells::period]]
     set widths [lo_cells::widths [cells_run path] [lo_cells::period]]
     dict get [lo_cells::compare_widths $widths $reference] verdict
 } -result agree
 
 test lo-cells-study-record {the study's record at tt is the chosen candidate's, near 27.7% on every phase} -body {
-    lmap {phase value} [dict get $cells_study runs tt duty_edge_pct] {format %.1f $value}
+    lmap {phase value} [dict get [cells_chosen study] runs tt duty_edge_pct] {format %.1f $value}
 } -result {27.7 27.7 27.7 27.7}
 
 # the delay window on planted figures: estimates of 40, 50 and 90 ps a stage
@@ -408,7 +427,7 @@ test lo-cells-file-missing {a view whose netlist is not there fails} -body {
     set saved $lo_cells::files
     try {
         dict set lo_cells::files extracted inverter_chain_lo build/extracted/nokit.spice
-        lo_cells::definitions extracted $cells_candidate
+        lo_cells::definitions extracted [cells_chosen candidate]
     } finally {
         set lo_cells::files $saved
     }
@@ -419,7 +438,7 @@ test lo-cells-file-view {an unknown view fails} -body {
 } -returnCodes error -result {unknown view nokit}
 
 test lo-cells-path-netlist {the path of a view holds four chains and four gates of the cells} -body {
-    set text [lo_cells::path_netlist schematic $cells_candidate]
+    set text [lo_cells::path_netlist schematic [cells_chosen candidate]]
     list [regexp -all -line {^xchain_\w+ \S+ \S+ VDD VSS inverter_chain_lo$} $text] \
         [regexp -all -line {^xpulse_lo_p\d \S+ \S+ LO_P\d VDD VSS pulse_gate$} $text]
 } -result {4 4}

@@ -3,6 +3,8 @@ source [file join $::root sizing lo_spread.tcl]
 
 set spread_cases [file join $::root tests cases sizing lo_spread]
 set spread_scratch [scratch lo_spread_test]
+unset -nocomplain spread_record
+set spread_results {}
 
 proc spread_close {got want} {
     expr {abs($got - $want) <= 1e-9 * abs($want) ? "" : "$got against $want"}
@@ -16,27 +18,43 @@ proc spread_folder {name case} {
     return $folder
 }
 
-# the candidate on the chosen point at tt; the chain settles within one lo
-# period, so one settle period and one measured period give the delays of
-# settle 4 and 10 periods to within 1 fs at a seventh of the time
 set spread_candidate {logic nand2_inv stages 3 first 1.5 taper 1.73 ratio 2 gate_n 6 gate_p 8 final_n 8 final_p 12}
-set spread_point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
-set spread_core [dict get $spread_point core]
-set spread_deck [list vb_ic [dict get $spread_point vb tt] k_ic 0.7 settle 1 periods 1]
 
-set spread_results {}
-foreach {name script} {
-    sensitivity {lo_spread::sensitivity [file join $spread_scratch sensitivity] $spread_candidate study_core tt $spread_core $spread_deck}
-    sampled {lo_spread::sampled [file join $spread_scratch samples] 12 $spread_candidate study_core tt $spread_core $spread_deck}
-} {
-    if {[catch $script result]} {set result [list error $result]} else {set result [list ok $result]}
-    dict set spread_results $name $result
+# the study point of the committed record, read in the first test that needs
+# it; every later test gets the same core or error, so a record that does not
+# read fails only the tests that use it
+proc spread_point {} {
+    if {![info exists ::spread_record]} {
+        set code [catch {
+            set point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
+
+            # the chain settles within one lo period, so one settle period and
+            # one measured period give the delays of settle 4 and 10 periods to
+            # within 1 fs at a seventh of the time
+            list [dict get $point core] [list vb_ic [dict get $point vb tt] k_ic 0.7 settle 1 periods 1]
+        } result]
+        set ::spread_record [list $code $result]
+    }
+    lassign $::spread_record code result
+    if {$code} {error $result}
+    return $result
 }
 
+# the candidate on the chosen point at tt, each run once for the file
 proc spread_result {name} {
-    lassign [dict get $::spread_results $name] status value
-    if {$status ne "ok"} {error $value}
-    return $value
+    if {![dict exists $::spread_results $name]} {
+        set code [catch {
+            lassign [spread_point] core deck
+            switch -- $name {
+                sensitivity {lo_spread::sensitivity [file join $::spread_scratch sensitivity] $::spread_candidate study_core tt $core $deck}
+                sampled {lo_spread::sampled [file join $::spread_scratch samples] 12 $::spread_candidate study_core tt $core $deck}
+            }
+        } result]
+        dict set ::spread_results $name [list $code $result]
+    }
+    lassign [dict get $::spread_results $name] code result
+    if {$code} {error $result}
+    return $result
 }
 
 # kit parameters
@@ -195,15 +213,17 @@ test lo-spread-spread-one {one sample gives no spread} -body {
 
 foreach {name count} {one 1 none 0 word two} {
     test lo-spread-sampled-$name "$count samples fail before any run" -body {
-        lo_spread::sampled [file join $spread_scratch sampled_$name] $count $spread_candidate study_core tt $spread_core $spread_deck
+        lassign [spread_point] core deck
+        lo_spread::sampled [file join $spread_scratch sampled_$name] $count $spread_candidate study_core tt $core $deck
     } -returnCodes error -result "$count samples, a spread needs at least 2"
 }
 
 # a zero step count stops ngspice at once, so the failed samples cost no time
 test lo-spread-sampled-failed {samples that fail to simulate fail the estimate, also beside a good one} -body {
+    lassign [spread_point] core deck
     set folder [file join $spread_scratch failed]
     set errors {}
-    catch {lo_spread::sampled $folder 2 $spread_candidate study_core tt $spread_core [dict merge $spread_deck {steps 0}]} message
+    catch {lo_spread::sampled $folder 2 $spread_candidate study_core tt $core [dict merge $deck {steps 0}]} message
     lappend errors [string match "ngspice failed in *" $message] [string match "*$folder/seed_1: *" $message] \
         [string match "*$folder/seed_2: *" $message]
     catch {lo_spread::spread [list [spread_folder good good.txt] [file join $folder seed_2]]} message

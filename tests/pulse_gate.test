@@ -3,6 +3,7 @@ source [file join $::root sizing size_iq_mixer.tcl]
 set pulse_scratch [scratch pulse_gate_test]
 set pulse_checker [file join $::root tests pulse_gate_readback.py]
 set pulse_results [file join $::root sizing results.txt]
+unset -nocomplain pulse_record
 
 proc pulse_read {path} {
     set handle [open $path]
@@ -92,17 +93,33 @@ proc pulse_readback {path widths} {
     return [list $status [string trim [string map {"child process exited abnormally" ""} $output]]]
 }
 
-lassign [pulse_chosen $pulse_results] pulse_candidate pulse_widths
-set pulse_study [lo::netlist [dict get $sizing::lo_candidates $pulse_candidate]]
-set pulse_schematic [pulse_read [file join $::root mixer pulse_gate.spice]]
+# the record's choice, its widths and its study netlist, worked out in the first
+# test that needs them; every later test gets the same or the same error, so a
+# record that does not read fails only the tests that use it
+proc pulse_choice {} {
+    if {![info exists ::pulse_record]} {
+        set code [catch {
+            lassign [pulse_chosen $::pulse_results] candidate widths
+            list $candidate $widths [lo::netlist [dict get $sizing::lo_candidates $candidate]]
+        } result]
+        set ::pulse_record [list $code $result]
+    }
+    lassign $::pulse_record code result
+    if {$code} {error $result}
+    return $result
+}
+
+proc pulse_widths {} {lindex [pulse_choice] 1}
+proc pulse_study {} {lindex [pulse_choice] 2}
+proc pulse_schematic {} {pulse_read [file join $::root mixer pulse_gate.spice]}
 
 # the schematic against the sizing
 test pulse-gate-chosen {the sizing record chooses nand_medium, whose widths the cell carries} -body {
-    list $pulse_candidate $pulse_widths
+    lrange [pulse_choice] 0 1
 } -result {nand_medium {6 6 1 8 12}}
 
 test pulse-gate-schematic {mixer/pulse_gate.spice holds the chosen lo_pulse finger for finger} -body {
-    pulse_compare $pulse_schematic $pulse_study
+    pulse_compare [pulse_schematic] [pulse_study]
 } -result same
 
 test pulse-gate-defaults {the generator's defaults are the chosen widths and finger} -body {
@@ -113,41 +130,41 @@ test pulse-gate-defaults {the generator's defaults are the chosen widths and fin
     } finally {
         interp delete $sandbox
     }
-    expr {[lmap key {gate_n gate_p hold final_n final_p finger} {dict get $defaults $key}] == [list {*}$pulse_widths $lo::finger]
+    expr {[lmap key {gate_n gate_p hold final_n final_p finger} {dict get $defaults $key}] == [list {*}[pulse_widths] $lo::finger]
           ? "chosen" : $defaults}
 } -result chosen
 
 # the comparison on damaged inputs
 test pulse-gate-compare-finger {a finger missing on either side is named} -body {
-    set short [string map {"xnf_8 " "* xnf_8 "} $pulse_schematic]
-    list [pulse_compare $short $pulse_study] [pulse_compare $pulse_schematic [string map {"xpf_12 " "* xpf_12 "} $pulse_study]]
+    set short [string map {"xnf_8 " "* xnf_8 "} [pulse_schematic]]
+    list [pulse_compare $short [pulse_study]] [pulse_compare [pulse_schematic] [string map {"xpf_12 " "* xpf_12 "} [pulse_study]]]
 } -result {{only in lo_pulse: xnf_8 out bar vss vss sg13_lv_nmos 1.000 0.130 1} {only in pulse_gate: xpf_12 out bar vdd vdd sg13_lv_pmos 1.000 0.130 1}}
 
 test pulse-gate-compare-stack {a stack with its inputs swapped differs} -body {
-    set swapped [string map {"bar START stack" "bar END stack" "stack END VSS" "stack START VSS"} $pulse_schematic]
-    lindex [split [pulse_compare $swapped $pulse_study] \n] 0
+    set swapped [string map {"bar START stack" "bar END stack" "stack END VSS" "stack START VSS"} [pulse_schematic]]
+    lindex [split [pulse_compare $swapped [pulse_study]] \n] 0
 } -match glob -result "only in pulse_gate: xna_1 bar end stack vss sg13_lv_nmos 1.000 0.130 1; *"
 
 test pulse-gate-compare-width {a finger 10 nm wider differs, and 1u equals 1.00u} -body {
-    set wide [string map {"xpa_1 bar START VDD VDD sg13_lv_pmos w=1u" "xpa_1 bar START VDD VDD sg13_lv_pmos w=1.01u"} $pulse_schematic]
-    list [pulse_compare $wide $pulse_study] [string match *w=1.00u* $pulse_study]
+    set wide [string map {"xpa_1 bar START VDD VDD sg13_lv_pmos w=1u" "xpa_1 bar START VDD VDD sg13_lv_pmos w=1.01u"} [pulse_schematic]]
+    list [pulse_compare $wide [pulse_study]] [string match *w=1.00u* [pulse_study]]
 } -result {{only in pulse_gate: xpa_1 bar start vdd vdd sg13_lv_pmos 1.010 0.130 1
 only in lo_pulse: xpa_1 bar start vdd vdd sg13_lv_pmos 1.000 0.130 1} 1}
 
 test pulse-gate-compare-garbled {a garbled instance line fails} -body {
-    pulse_compare [string map {"xnb_3 stack END VSS VSS" "xnb_3 stack END"} $pulse_schematic] $pulse_study
+    pulse_compare [string map {"xnb_3 stack END VSS VSS" "xnb_3 stack END"} [pulse_schematic]] [pulse_study]
 } -returnCodes error -match glob -result "unparsed *xnb_3*"
 
 test pulse-gate-compare-unit {a width in metres fails rather than reading as um} -body {
-    pulse_compare [string map {"xna_2 bar START stack VSS sg13_lv_nmos w=1u" "xna_2 bar START stack VSS sg13_lv_nmos w=1e-6"} $pulse_schematic] $pulse_study
+    pulse_compare [string map {"xna_2 bar START stack VSS sg13_lv_nmos w=1u" "xna_2 bar START stack VSS sg13_lv_nmos w=1e-6"} [pulse_schematic]] [pulse_study]
 } -returnCodes error -match glob -result "unparsed size '1e-6'*"
 
 test pulse-gate-compare-missing {a schematic without the subcircuit fails} -body {
-    pulse_compare [string map {".subckt pulse_gate" ".subckt other_gate"} $pulse_schematic] $pulse_study
+    pulse_compare [string map {".subckt pulse_gate" ".subckt other_gate"} [pulse_schematic]] [pulse_study]
 } -returnCodes error -result "0 subcircuits pulse_gate, not one"
 
 test pulse-gate-compare-empty {an empty subcircuit fails} -body {
-    pulse_compare ".subckt pulse_gate START END OUT VDD VSS\n.ends\n" $pulse_study
+    pulse_compare ".subckt pulse_gate START END OUT VDD VSS\n.ends\n" [pulse_study]
 } -returnCodes error -result "subcircuit pulse_gate holds no device"
 
 test pulse-gate-chosen-missing {a missing sizing record fails} -body {
@@ -158,19 +175,19 @@ test pulse-gate-chosen-missing {a missing sizing record fails} -body {
 set pulse_gds [file join $::root build gds pulse_gate.gds]
 
 test pulse-gate-readback {the built cell holds the chosen devices, START next to the output} -body {
-    pulse_readback $pulse_gds $pulse_widths
+    pulse_readback $pulse_gds [pulse_widths]
 } -result {0 ok}
 
 test pulse-gate-readback-wrong-width {the built cell read against a narrower inverter pmos fails} -body {
-    pulse_readback $pulse_gds [lreplace $pulse_widths 4 4 11]
+    pulse_readback $pulse_gds [lreplace [pulse_widths] 4 4 11]
 } -result {1 {12 fingers of pmos on bar between OUT and VDD, not 11 (final_p)}}
 
 test pulse-gate-readback-missing-file {a missing GDS cannot pass} -body {
-    lindex [pulse_readback [file join $pulse_scratch nofile.gds] $pulse_widths] 0
+    lindex [pulse_readback [file join $pulse_scratch nofile.gds] [pulse_widths]] 0
 } -result 2
 
 test pulse-gate-readback-garbled-file {a garbled GDS cannot pass} -body {
-    lindex [pulse_readback [file join $::root tests cases garbled.gds] $pulse_widths] 0
+    lindex [pulse_readback [file join $::root tests cases garbled.gds] [pulse_widths]] 0
 } -result 2
 
 # deliberate test bug: a copy drawn with the nmos stack the other way up,
@@ -199,7 +216,7 @@ catch {magic_script $pulse_swap_script} pulse_swap_output
 
 test pulse-gate-readback-stack-swapped {a cell drawn with START at the bottom of the stack fails} -body {
     if {![string match "*stack swapped*" $pulse_swap_output]} {return "no mutant: [lindex [split [string trim $pulse_swap_output] \n] end]"}
-    lassign [pulse_readback $pulse_swapped $pulse_widths] status output
+    lassign [pulse_readback $pulse_swapped [pulse_widths]] status output
     list $status [lindex [split $output \n] 0]
 } -match glob -result {1 {the START nmos is not next to the output node: its channel joins #* and VSS}}
 
@@ -218,7 +235,7 @@ foreach {mutant says} {
     vdd_label_on_vss             {8 nmos on bar have their body on VDD, not on VSS}
 } {
     test pulse-gate-readback-$mutant "damaged cell $mutant" -body {
-        lassign [pulse_readback [file join $pulse_mutants $mutant.gds] $pulse_widths] status output
+        lassign [pulse_readback [file join $pulse_mutants $mutant.gds] [pulse_widths]] status output
         expr {$status == 1 && [llength [lsearch -all -glob [split $output \n] $says]] == 1 ? "caught" : "$status: $output"}
     } -result caught
 }

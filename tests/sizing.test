@@ -1,6 +1,7 @@
 source [file join $::root sizing size_iq_mixer.tcl]
 
 set sizing_scratch [scratch sizing_test]
+unset -nocomplain sizing_read sizing_derived
 
 # figures that hold every limit with its margin and a little more
 set sizing_good {gain_db -1.0 iip3_dbm 8.0 vgs_max_v 1.5 off_margin_v 0.3 lo_est_ma 1.5}
@@ -65,6 +66,15 @@ test sizing-limits-edge {each figure just inside its kept margin holds, and just
     set results
 } -result {gain_db 1 0 iip3_dbm 1 0 vgs_max_v 1 0 off_margin_v 1 0 lo_est_ma 1 0}
 
+test sizing-limits-exact {each figure exactly at its kept margin is the least, scores 1 and holds} -body {
+    set results {}
+    foreach {name value} {gain_db -3.0 iip3_dbm 6.0 vgs_max_v 1.60 off_margin_v 0.1 lo_est_ma 2.5} {
+        set pick [choose::pick [list a [sizing_candidate [list $name $value]]]]
+        lappend results $name [dict get $pick least] [dict get $pick score] [dict get $pick holds]
+    }
+    set results
+} -result {gain_db gain_db 1.0 1 iip3_dbm iip3_dbm 1.0 1 vgs_max_v vgs_max_v 1.0 1 off_margin_v off_margin_v 1.0 1 lo_est_ma lo_est_ma 1.0 1}
+
 test sizing-limits-past {each figure just past the specification's limit scores below zero} -body {
     set results {}
     foreach {name value} {gain_db -4.001 iip3_dbm 2.999 vgs_max_v 1.651 off_margin_v -0.001 lo_est_ma 3.001} {
@@ -89,13 +99,22 @@ test sizing-pick-none {no candidate is an error} -body {
     choose::pick {}
 } -returnCodes error -result {no candidate}
 
-# the committed record
-set sizing_records [sizing::read_records [file join $::root sizing results.txt]]
+# the committed record, read in the first test that needs it; every later test
+# gets the same records or error, so a record that does not read fails only the
+# tests that use it
+proc sizing_records {} {
+    if {![info exists ::sizing_read]} {
+        set ::sizing_read [list [catch {sizing::read_records [file join $::root sizing results.txt]} result] $result]
+    }
+    lassign $::sizing_read code result
+    if {$code} {error $result}
+    return $result
+}
 
 test sizing-outputs-match {mixer/sizes.* and docs/sizing.md are what the script writes from the committed record} -body {
     set out [file join $sizing_scratch outputs]
     file delete -force $out
-    sizing::outputs $sizing_records $out
+    sizing::outputs [sizing_records] $out
     set differ {}
     foreach path {mixer/sizes.tcl mixer/sizes.spice docs/sizing.md} {
         if {[sizing_read_text [file join $out $path]] ne [sizing_read_text [file join $::root $path]]} {
@@ -184,7 +203,7 @@ test sizing-ideal-thesis-difference {the report's thesis differences are the the
 test sizing-record-missing-run {a sweep that lacks one run stops the script instead of dropping the point} -body {
     set dropped 0
     set records {}
-    foreach record $sizing_records {
+    foreach record [sizing_records] {
         if {!$dropped && [lindex $record 0] eq "point" && [lindex $record 1 2] eq "iip3"} {
             set dropped 1
             set key [lindex $record 1]
@@ -199,7 +218,7 @@ test sizing-record-missing-run {a sweep that lacks one run stops the script inst
 test sizing-record-failed-run {a run that printed failed figures stops the script} -body {
     set records {}
     set changed {}
-    foreach record $sizing_records {
+    foreach record [sizing_records] {
         lassign $record kind key figures
         if {$changed eq "" && $kind eq "point" && [lindex $key 2] eq "gain"} {
             set changed $key
@@ -213,7 +232,7 @@ test sizing-record-failed-run {a run that printed failed figures stops the scrip
 
 test sizing-record-other-choice {a gate-level run of another point than the chosen one is refused} -body {
     set records {}
-    foreach record $sizing_records {
+    foreach record [sizing_records] {
         lassign $record kind key figures
         if {$kind eq "chosen"} {set key [list nokit_point [lindex $key 1]]}
         lappend records [list $kind $key $figures]
@@ -270,19 +289,30 @@ test sizing-simulate-failure {a vb run whose ngspice fails stops the sweep} -bod
     string match "ngspice failed in *vb*" $message
 } -result 1
 
-# figures that the sweep takes from formulas, against its own runs at the chosen point
-set sizing_derived [sizing::derive $sizing_records]
-set sizing_chosen [dict get $sizing_derived points [dict get [sizing::chosen_point $sizing_derived] id]]
+# figures that the sweep takes from formulas, against its own runs at the chosen
+# point, which is derived once like the record
+proc sizing_chosen {} {
+    if {![info exists ::sizing_derived]} {
+        set code [catch {
+            set derived [sizing::derive [sizing_records]]
+            dict get $derived points [dict get [sizing::chosen_point $derived] id]
+        } result]
+        set ::sizing_derived [list $code $result]
+    }
+    lassign $::sizing_derived code result
+    if {$code} {error $result}
+    return $result
+}
 
 test sizing-off-level {the off level from the formula at ff_hot is within 30 mV of the lowest gate voltage of the steady ff_hot run} -body {
-    set formula [dict get $sizing_chosen off_vgs_v]
-    set simulated [dict get $sizing_chosen off_sim_v]
+    set formula [dict get [sizing_chosen] off_vgs_v]
+    set simulated [dict get [sizing_chosen] off_sim_v]
     expr {abs($formula - $simulated) < 0.03 ? "" : "$formula V from the formula against $simulated V simulated"}
 } -result {}
 
 test sizing-lo-load {the gate load current from the formula is within 15% of the current from the pulse sources} -body {
-    set formula [dict get $sizing_chosen lo_load_ma]
-    set simulated [dict get $sizing_chosen lo_sim_ma]
+    set formula [dict get [sizing_chosen] lo_load_ma]
+    set simulated [dict get [sizing_chosen] lo_sim_ma]
     expr {abs($formula - $simulated) < 0.15 * $simulated ? "" : "$formula mA from the formula against $simulated mA simulated"}
 } -result {}
 

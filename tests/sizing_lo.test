@@ -137,6 +137,18 @@ test sizing-lo-limits-edge {each lo figure just inside its kept margin holds, an
     set results
 } -result {gain_db 1 0 iip3_dbm 1 0 vgs_max_v 1 0 off_margin_v 1 0 duty_margin 1 0 phase_deg 1 0 phase_3sigma 1 0 idd_ma 1 0}
 
+test sizing-lo-limits-exact {each lo figure exactly at its kept margin is the least, scores 1 and holds} -body {
+    set results {}
+    foreach {name value} {
+        gain_db -3.0 iip3_dbm 6.0 vgs_max_v 1.60 off_margin_v 0.1
+        duty_margin 1.5 phase_deg 1.5 phase_3sigma 1.5 idd_ma 2.5
+    } {
+        set pick [choose::pick [list a [lo_step_candidate [list $name $value]]] lo_limits]
+        lappend results $name [dict get $pick least] [dict get $pick score] [dict get $pick holds]
+    }
+    set results
+} -result {gain_db gain_db 1.0 1 iip3_dbm iip3_dbm 1.0 1 vgs_max_v vgs_max_v 1.0 1 off_margin_v off_margin_v 1.0 1 duty_margin duty_margin 1.0 1 phase_deg phase_deg 1.0 1 phase_3sigma phase_3sigma 1.0 1 idd_ma idd_ma 1.0 1}
+
 test sizing-lo-limits-past {each lo figure just past the specification's limit scores below zero} -body {
     set results {}
     foreach {name value} {
@@ -314,6 +326,29 @@ test sizing-lo-idd-largest {the largest supply current over all eleven cases win
     }
     set results
 } -result {3.5 3.5}
+
+test sizing-lo-peak-lowest {the pulse peak at ss_cold and ss_hot is the lowest of the four phases, on whichever phase it lies} -body {
+    set results {}
+    foreach {cold hot} {
+        {0.70 0.80 0.90 0.85} {0.92 0.86 0.81 0.72}
+        {0.85 0.90 0.80 0.70} {0.72 0.81 0.86 0.92}
+    } {
+        set records $lo_step_record
+        foreach corner {ss_cold ss_hot} peaks [list $cold $hot] {
+            foreach phase {lo_p0 lo_p1 lo_p2 lo_p3} value $peaks {
+                set records [lo_step_edit $records lo [list $lo_step_point nand_medium $corner] [list peak_v $phase] $value]
+            }
+        }
+        lo_step_with {} {set row [dict get [lo_step_derive $records 0] combinations $lo_step_id]}
+        lappend results [dict get $row peak_ss_cold] [dict get $row peak_ss_hot]
+    }
+    set results
+} -result {0.7 0.72 0.7 0.72}
+
+test sizing-lo-peak-garbled {a pulse peak that is no number fails naming its run and phase} -body {
+    set records [lo_step_edit $lo_step_record lo [list $lo_step_point nand_medium ss_hot] {peak_v lo_p2} 0.8x]
+    lo_step_with {} {lo_step_derive $records 0}
+} -returnCodes error -result {w10u_k0.7_replica/nand_medium ss_hot peak lo_p2 is '0.8x', not a number}
 
 # samples 0.2, -0.4, 0.6, 1.0 deg: mean 0.35, sigma sqrt(1.07 / 3) = 0.597216
 test sizing-lo-phase-3sigma {the mismatch figure is the magnitude of the mean plus 3 sigma, for either sign} -body {

@@ -42,6 +42,13 @@ test start-figures-creep {vb that settles 6 mV under rest recovers by 100 ns abo
         [format %.1f [expr {1e9 * [dict get $figures recovery_rest_s]}]]
 } -result {0.8940 100.0 300.0}
 
+test start-figures-before-start {a dip to 0.6 V before the lo start leaves every figure of the planted run as it was} -body {
+    set clean [start_case good]
+    set dipped [start_case early_dip]
+    list [format %.4f [dict get $dipped vb_lowest_v]] [format %.1f [expr {1e9 * [dict get $dipped vb_lowest_at_s]}]] \
+        [expr {$dipped eq $clean}]
+} -result {0.7500 5.0 1}
+
 test start-bounds-good {the planted run passes with 50 mV and 400 ns to spare} -body {
     set bounds [start::bounds [start_case good]]
     list [dict get $bounds result] [format %.4f [dict get $bounds lowest_margin_v]] [format %.1f [expr {1e9 * [dict get $bounds recovery_margin_s]}]]
@@ -66,6 +73,17 @@ foreach {case result margin} {
         list [dict get $bounds result] [format %+.1f [expr {1e9 * [dict get $bounds recovery_margin_s]}]]
     } -result [list $result $margin]
 }
+
+test start-bounds-lowest_exact {lowest vb exactly at vcm + 0.1 V passes with no margin} -body {
+    set bounds [start::bounds [start_case lowest_exact]]
+    list [dict get $bounds result] [dict get $bounds lowest_margin_v]
+} -result {pass 0.0}
+
+test start-bounds-recovery_exact {recovery after exactly 500 lo periods of 1 ns passes with no margin} -body {
+    set figures [start_case recovery_exact]
+    set bounds [start::bounds $figures]
+    list [format %.1f [expr {1e9 * [dict get $figures recovery_s]}]] [dict get $bounds result] [dict get $bounds recovery_margin_s]
+} -result {500.0 pass 0.0}
 
 test start-bounds-vcm {the lowest vb bound follows the vcm given} -body {
     list [dict get [start::bounds [start_case lowest_inside 0.602]] result] \
@@ -263,6 +281,23 @@ test start-derive-check-within {a planted dip of 0.24 V lies within 25% of the h
     dict get [sizing::derive_vb [start_records $changes] $start_point] check within
 } -result 1
 
+foreach {name hand result} {
+    above-inside 0.249 1
+    above-past   0.251 0
+    above-at     0.25  1
+    below-inside 0.151 1
+    below-past   0.149 0
+    below-at     0.15  1
+} {
+    test start-within-$name "a hand dip of $hand V against a simulated 0.2 V is [expr {$result ? "within" : "beyond"}] 25% of it" -body {
+        sizing::vb_within $hand 0.2
+    } -result $result
+}
+
+test start-within-garbled {a simulated dip that is no number fails} -body {
+    sizing::vb_within 0.25 0.2x
+} -returnCodes error -result {simulated dip holds '0.2x'}
+
 test start-derive-missing {a run of the plan that is missing fails} -body {
     set records [lsearch -all -inline -not -exact [start_records {}] [lindex [start_records {}] end]]
     sizing::derive_vb $records $start_point
@@ -318,6 +353,19 @@ test start-real-low {a low rest at ff_hot pushes vb up, and it is back within 50
     if {[dict get $figures feed_ua] <= 0} {lappend errors "feed [dict get $figures feed_ua] uA"}
     join $errors \n
 } -result {}
+
+# eight pulse and step sources at 50 steps a period make this the densest
+# deck of the study in breakpoints
+test start-bound-room {the short start run takes about 2.2 times its span over its step, under half its bound of time points} -body {
+    set handle [open [file join $start_scratch low run.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line {^\s*\d+\s+stop after (\d+)$} $log -> bound]} {error "the run set no bound"}
+    set rows [lindex [regexp -all -inline {No. of Data Rows : (\d+)} $log] end]
+    if {$rows eq ""} {error "the run gave no row count"}
+    set nominal [expr {($bound - $bench::bound_extra) / double($bench::bound_factor)}]
+    list [format %.1f [expr {$rows / $nominal}]] [expr {$rows < $bound / 2}]
+} -result {2.2 1}
 
 test start-deck-free {the deck sets no initial condition} -body {
     regexp -nocase -line {^\s*\.ic} [start::deck study_core ff_hot [dict get $start_point core]]

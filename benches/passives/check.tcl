@@ -38,6 +38,11 @@ namespace eval passives {
     # coupling limit in fF for every pair of groups of a cell
     variable coupling_limits {cmim_array_cc 2}
 
+    # a coupling is held against its limit in steps of 1e-6 fF, because a sum
+    # of capacitors that is exactly at the limit as written can read a few
+    # 1e-16 fF over it
+    variable coupling_resolution 1e-6
+
     # a cell whose group holds area_capacitance fF or more from the formula may
     # take at most area_limit times its MIM area; the plate floor packs the
     # units at mim_spacing um from MIM to MIM
@@ -284,9 +289,11 @@ proc passives::measure {kind cell netlist expected folder} {
 # coupling rows of one cap array, and whether a pair is over the cell's limit
 proc passives::coupling_rows {cell netlist groups} {
     variable coupling_limits
+    variable coupling_resolution
     set found [coupling::read_netlist $netlist $groups]
     if {[dict get $found cell] ne $cell} {error "$netlist defines [dict get $found cell], not $cell"}
     set limit [expr {[dict exists $coupling_limits $cell] ? [dict get $coupling_limits $cell] : ""}]
+    set steps [expr {round(1.0 / $coupling_resolution)}]
     set rows {}
     set failed 0
     dict for {pair figures} [dict get $found pairs] {
@@ -294,7 +301,7 @@ proc passives::coupling_rows {cell netlist groups} {
         lassign [coupling::largest [dict get $figures parts]] name most
         if {$limit eq ""} {
             set verdict -
-        } elseif {$total <= $limit} {
+        } elseif {round($total * $steps) <= round($limit * $steps)} {
             set verdict pass
         } else {
             set verdict fail

@@ -10,6 +10,12 @@ namespace eval bench {
         ideal_core {benches/study/study_core.spice benches/study/ideal_core.spice}
         cubic_core {benches/study/study_core.spice benches/study/ideal_core.spice}
     }
+
+    # accepted time points that a transient may take, as a multiple of its
+    # span over its largest step, plus a fixed allowance for the points that
+    # source breakpoints add
+    variable bound_factor 4
+    variable bound_extra 10000
 }
 
 # deck parameters are set where the deck defines them, so a name the deck
@@ -68,11 +74,83 @@ proc bench::prepare {folder deck} {
     close $handle
 }
 
+# the deck with a breakpoint before its transient that stops it after a set
+# count of accepted time points, since a run whose step collapses otherwise
+# sits at one time for as long as it is left; stop after reads its count as
+# ngspice prints it, and ngspice prints a million as 1e+06, so a larger bound
+# ends the run instead
+proc bench::bounded {deck} {
+    variable bound_factor
+    variable bound_extra
+    set lines [split $deck \n]
+    set title [string trim [lindex $lines 0]]
+    set control 0
+    set found 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".control"} {set control 1}
+        if {$first eq ".endc"} {set control 0}
+        if {!$control || $first ne "tran"} {
+            lappend result $line
+            continue
+        }
+        if {[incr found] > 1} {error "the deck '$title' runs more than one transient, and a run is bounded for one"}
+        set arguments [lrange $words 1 end]
+        if {[string tolower [lindex $arguments end]] eq "uic"} {set arguments [lrange $arguments 0 end-1]}
+        if {[llength $arguments] < 2 || [llength $arguments] > 4} {
+            error "the deck '$title' has a tran line that does not read: '[string trim $line]'"
+        }
+        lassign $arguments step stop start largest
+        if {$start eq ""} {set start 0}
+        lappend result "let bound_step = $step"
+        if {$largest ne ""} {lappend result "if $largest lt bound_step" "  let bound_step = $largest" "end"}
+        lappend result \
+            "let bound_points = ceil($bound_factor * (($stop) - ($start)) / bound_step) + $bound_extra" \
+            "if bound_points ge 1000000" \
+            "  echo \"bound of \$&bound_points time points is over what stop after reads\"" \
+            "  quit" \
+            "end" \
+            "stop after \$&bound_points" \
+            status \
+            $line
+    }
+    join $result \n
+}
+
+# why a bounded run's log shows it unbounded or stopped, or nothing
+proc bench::bound_fault {title log} {
+    set count ""
+    foreach line [split $log \n] {
+        if {[regexp {bound of (\S+) time points is over what stop after reads} $line -> points]} {
+            return "the deck '$title' needs a bound of $points accepted time points, over the 999999 that ngspice can set"
+        }
+        if {[regexp {condition met: stop\s+after\s+(\d+)} $line -> points]} {
+            return "the deck '$title' reached its bound of $points accepted time points before the end of its transient"
+        }
+        if {[regexp {^\s*\d+\s+stop\s+after\s+(\d+)\s*$} $line -> points]} {set count $points}
+    }
+    if {$count eq ""} {return "the deck '$title' ran without its bound of accepted time points"}
+    return ""
+}
+
 # runs {folder deck ...} with as many ngspice processes at once as there are
-# cores, and fails after all have ended if any of them failed
+# cores, and fails after all have ended if any of them failed or reached its
+# bound of time points
 proc bench::simulate_all {runs {workers {}}} {
     if {$workers eq ""} {set workers [exec nproc]}
-    set waiting $runs
+
+    # every deck bounded before any run starts
+    set waiting {}
+    set ::bench::titles {}
+    foreach {folder deck} $runs {
+        set bounded [bench::bounded $deck]
+        set title [expr {$bounded eq $deck ? "" : [string trim [lindex [split $deck \n] 0]]}]
+        dict set ::bench::titles $folder $title
+        lappend waiting $folder $bounded
+    }
+
     set running 0
     set failed {}
     set ::bench::ended {}
@@ -95,12 +173,28 @@ proc bench::simulate_all {runs {workers {}}} {
     if {[llength $failed]} {error "ngspice failed in [join $failed {, }]"}
 }
 
+# a bound that was reached is the run's fault, before whatever ngspice made
+# of the stop; a bound that was not set is the fault of a run that otherwise
+# ended well, since a deck that ngspice could not load sets none
 proc bench::finished {channel folder} {
     read $channel
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set status ""
     if {[catch {close $channel} message]} {set status $message}
+    set title [dict get $::bench::titles $folder]
+    if {$title ne ""} {
+        if {[catch {
+            set handle [open [file join $folder run.log]]
+            set text [read $handle]
+            close $handle
+        } message]} {
+            set status "no log of the deck '$title': $message"
+        } else {
+            set fault [bench::bound_fault $title $text]
+            if {$fault ne "" && ($status eq "" || ![string match "*ran without its bound*" $fault])} {set status $fault}
+        }
+    }
     lappend ::bench::ended $folder $status
 }
 

@@ -206,7 +206,7 @@ The study core takes VB from an ideal source by default (`vbform 0`), or from on
 
 ## Sizing
 
-`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. At the chosen point it then sweeps the DC-block cap, and starts the LO from rest with VB free for every VB network variant and both rest states of the pulse gates, and chooses the network and the rest state. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step and the steps after it again on the recorded sweep, `--checks` only the runs of the chosen combination, and `--network` only the DC-block and VB network steps. None of these steps is part of the tests. Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
+`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. At the chosen point it then sweeps the DC-block cap, and starts the LO from rest with VB free for every VB network variant and both rest states of the pulse gates, and chooses the network and the rest state. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step and the steps after it again on the recorded sweep, `--checks` only the runs of the chosen combination, and `--network` only the DC-block and VB network steps. None of these steps is part of the tests. Every run of the study and of the benches' run pool (`bench::simulate_all` in benches/study/bench.tcl) stops after a bound of accepted time points, four times its transient's span over its largest step plus 10000, and a run that reaches it fails with its deck's title line, because a run whose time step collapses would otherwise hold the whole study (docs/sizing.md). Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
 
 | File | Contents |
 |---|---|

@@ -4,6 +4,8 @@ The chosen point (w10u_k0.7_replica) has switches of 20 um, each two units of 10
 
 The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose w20u_k0.7_replica, on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `make sizing` runs every step: the sweep, the LO path step, the checks of the chosen combination, and the DC-block and VB network steps at the chosen point, and `--lo`, `--checks` or `--network` runs a step again on the recorded sweep. Each records every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
 
+Every ngspice run of the study goes through the run pool of benches/study/bench.tcl, which sets a breakpoint (`stop after`) just before the run's transient, so that the run stops after 4 times the transient's span over its largest step, plus 10000, accepted time points. A run at a fixed step takes about its span over its step, and a few more points after each source breakpoint, so the VB start run, with eight pulse and step sources at 50 steps a period, takes about 2.2 times its span over its step (test start-bound-room). A run that reaches the bound has a collapsing step, and the pool fails it and names its deck by the title line. ngspice accepts the itl5 option of SPICE, a limit on the iterations of a whole transient, but a run with itl5 at 50 went on to its 10008 points (test pool-itl5-unused), so the count of accepted points stands in for it. Each attempt at a point takes at most itl4 Newton iterations, and a failed attempt cuts the step until ngspice ends the run below its smallest step. Operating points and the single-frequency AC runs are bounded by ngspice's own counts, itl1 iterations with its gmin and source steps. The record was made before the pool set the bound.
+
 ## Switch device
 
 One switch is two units in parallel, with drain and source at VCM (0.6 V) and the body on VSS. The on-resistance is taken with the gate at VCM + VDD, from a 1 mV step across the switch, and is compared with 1/gds of the operating point. The gate capacitance is the charge that the gate takes from VCM to VCM + VDD over that swing, compared with the average of the small-signal Cgg over the same swing. Each pair agrees within 2%, or the script stops.
