@@ -3,7 +3,6 @@ source [file join $::root sizing lo.tcl]
 
 set lo_cases [file join $::root tests cases sizing lo]
 set lo_scratch [scratch lo_test]
-unset -nocomplain lo_results
 
 proc lo_case {name} {
     set handle [open [file join $::lo_cases $name]]
@@ -45,24 +44,19 @@ set lo_nor {logic nor2 stages 2 first 1.5 taper 1.73 ratio 2 gate_n 6 gate_p 8}
 # first test that needs them; every later test gets the same figures or error,
 # so a record that does not read fails only the tests that use it
 proc lo_result {name} {
-    if {![info exists ::lo_results]} {
-        set code [catch {
-            set point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
-            set core [dict get $point core]
-            set short [list vb_ic [dict get $point vb tt] k_ic [dict get $point ratio] settle 4 periods 10]
+    set results [once lo_runs {
+        set point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
+        set core [dict get $point core]
+        set short [list vb_ic [dict get $point vb tt] k_ic [dict get $point ratio] settle 4 periods 10]
 
-            # the lo path run goes first, being the longest
-            lo::run [list \
-                [file join $::lo_scratch real_tt] [lo::deck $::lo_candidate study_core tt $core $short] \
-                [file join $::lo_scratch ideal_skew] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path tlo/360]]] \
-                [file join $::lo_scratch ideal] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path 0]]] \
-                [file join $::lo_scratch ideal_shift] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path 0 tlo/8]]]]
-        } result]
-        set ::lo_results [list $code $result]
-    }
-    lassign $::lo_results code result
-    if {$code} {error $result}
-    dict get $result [file join $::lo_scratch $name]
+        # the lo path run goes first, being the longest
+        lo::run [list \
+            [file join $::lo_scratch real_tt] [lo::deck $::lo_candidate study_core tt $core $short] \
+            [file join $::lo_scratch ideal_skew] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path tlo/360]]] \
+            [file join $::lo_scratch ideal] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path 0]]] \
+            [file join $::lo_scratch ideal_shift] [lo::deck {} study_core tt $core $short [list netlist [lo_ideal_path 0 tlo/8]]]]
+    }]
+    dict get $results [file join $::lo_scratch $name]
 }
 
 # parsing

@@ -21,19 +21,11 @@ proc cells_ps {values} {
 # first call from a test, so that a record that cannot be read fails the tests
 # that need it
 proc cells_chosen {what} {
-    if {![info exists ::cells_chosen_result]} {
-        if {[catch {
-            set candidate [lo_cells::candidate]
-            dict create candidate $candidate study [lo_cells::study $candidate]
-        } result]} {
-            set ::cells_chosen_result [list error $result]
-        } else {
-            set ::cells_chosen_result [list ok $result]
-        }
-    }
-    lassign $::cells_chosen_result status value
-    if {$status ne "ok"} {error $value}
-    dict get $value $what
+    set chosen [once cells_chosen {
+        set candidate [lo_cells::candidate]
+        dict create candidate $candidate study [lo_cells::study $candidate]
+    }]
+    dict get $chosen $what
 }
 
 # the real runs at tt: the schematic chain on its bench, the drive and
@@ -41,19 +33,15 @@ proc cells_chosen {what} {
 # 2 periods in place of the 12 of make characterise-lo (0.01 point of duty
 # apart) and goes first, being the longest; they run on the first call
 proc cells_run {what} {
-    if {![info exists ::cells_error]} {
-        set ::cells_error ""
-        if {[catch {
-            set candidate [cells_chosen candidate]
-            set point [dict get [cells_chosen study] point]
-            bench::simulate_all [list \
-                [file join $::cells_scratch path] [lo_cells::path_deck extracted tt $candidate $point {settle 2}] \
-                [file join $::cells_scratch chain] [lo_cells::chain_deck schematic tt $candidate $point] \
-                [file join $::cells_scratch drive_tt] [lo_cells::drive_deck $candidate tt] \
-                [file join $::cells_scratch charge_tt] [lo_charge::deck $candidate tt {}]] 2
-        } message]} {set ::cells_error $message}
+    once cells_runs {
+        set candidate [cells_chosen candidate]
+        set point [dict get [cells_chosen study] point]
+        bench::simulate_all [list \
+            [file join $::cells_scratch path] [lo_cells::path_deck extracted tt $candidate $point {settle 2}] \
+            [file join $::cells_scratch chain] [lo_cells::chain_deck schematic tt $candidate $point] \
+            [file join $::cells_scratch drive_tt] [lo_cells::drive_deck $candidate tt] \
+            [file join $::cells_scratch charge_tt] [lo_charge::deck $candidate tt {}]] 2
     }
-    if {$::cells_error ne ""} {error $::cells_error}
     switch -- $what {
         chain {lo_cells::chain_figures [lo_cells::read_chain [file join $::cells_scratch chain] 2] 2}
         path {lo::figures [lo::parse [lo_cells::read_log [file join $::cells_scratch path]]]}

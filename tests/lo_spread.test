@@ -3,8 +3,6 @@ source [file join $::root sizing lo_spread.tcl]
 
 set spread_cases [file join $::root tests cases sizing lo_spread]
 set spread_scratch [scratch lo_spread_test]
-unset -nocomplain spread_record
-set spread_results {}
 
 proc spread_close {got want} {
     expr {abs($got - $want) <= 1e-9 * abs($want) ? "" : "$got against $want"}
@@ -24,37 +22,25 @@ set spread_candidate {logic nand2_inv stages 3 first 1.5 taper 1.73 ratio 2 gate
 # it; every later test gets the same core or error, so a record that does not
 # read fails only the tests that use it
 proc spread_point {} {
-    if {![info exists ::spread_record]} {
-        set code [catch {
-            set point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
+    once spread_point {
+        set point [dict get [sizing::derive [sizing::read_records [file join $::root sizing results.txt]]] points w10u_k0.7_replica]
 
-            # the chain settles within one lo period, so one settle period and
-            # one measured period give the delays of settle 4 and 10 periods to
-            # within 1 fs at a seventh of the time
-            list [dict get $point core] [list vb_ic [dict get $point vb tt] k_ic 0.7 settle 1 periods 1]
-        } result]
-        set ::spread_record [list $code $result]
+        # the chain settles within one lo period, so one settle period and one
+        # measured period give the delays of settle 4 and 10 periods to within
+        # 1 fs at a seventh of the time
+        list [dict get $point core] [list vb_ic [dict get $point vb tt] k_ic 0.7 settle 1 periods 1]
     }
-    lassign $::spread_record code result
-    if {$code} {error $result}
-    return $result
 }
 
 # the candidate on the chosen point at tt, each run once for the file
 proc spread_result {name} {
-    if {![dict exists $::spread_results $name]} {
-        set code [catch {
-            lassign [spread_point] core deck
-            switch -- $name {
-                sensitivity {lo_spread::sensitivity [file join $::spread_scratch sensitivity] $::spread_candidate study_core tt $core $deck}
-                sampled {lo_spread::sampled [file join $::spread_scratch samples] 12 $::spread_candidate study_core tt $core $deck}
-            }
-        } result]
-        dict set ::spread_results $name [list $code $result]
+    once spread_$name {
+        lassign [spread_point] core deck
+        switch -- $name {
+            sensitivity {lo_spread::sensitivity [file join $::spread_scratch sensitivity] $::spread_candidate study_core tt $core $deck}
+            sampled {lo_spread::sampled [file join $::spread_scratch samples] 12 $::spread_candidate study_core tt $core $deck}
+        }
     }
-    lassign [dict get $::spread_results $name] code result
-    if {$code} {error $result}
-    return $result
 }
 
 # kit parameters

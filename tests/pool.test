@@ -3,19 +3,15 @@ source [file join $::root benches study bench.tcl]
 set pool_cases [file join $::root tests cases pool]
 set pool_scratch [scratch pool_test]
 
-proc pool_deck {name} {
-    set handle [open [file join $::pool_cases $name]]
+proc pool_read {path} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
 }
 
-proc pool_log {folder} {
-    set handle [open [file join $folder run.log]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+proc pool_deck {name} {pool_read [file join $::pool_cases $name]}
+proc pool_log {folder} {pool_read [file join $folder run.log]}
 
 # the bound set to a fixed count for the script
 proc pool_with_bound {factor extra script} {
@@ -29,18 +25,13 @@ proc pool_with_bound {factor extra script} {
     }
 }
 
-# the rc deck's rows with the usual bound, read once
-set pool_rows ""
-set pool_rows_error ""
-if {[catch {
-    bench::simulate_all [list [file join $pool_scratch rc] [pool_deck rc.sp]] 1
-    regexp -line {^rows = (\d+)$} [pool_log [file join $pool_scratch rc]] -> pool_rows
-    if {$pool_rows eq ""} {error "the rc deck printed no rows"}
-} message]} {set pool_rows_error $message}
-
+# the rc deck's rows with the usual bound, run once
 proc pool_rows {} {
-    if {$::pool_rows_error ne ""} {error $::pool_rows_error}
-    return $::pool_rows
+    once pool_rows {
+        bench::simulate_all [list [file join $::pool_scratch rc] [pool_deck rc.sp]] 1
+        if {![regexp -line {^rows = (\d+)$} [pool_log [file join $::pool_scratch rc]] -> rows]} {error "the rc deck printed no rows"}
+        set rows
+    }
 }
 
 test pool-bound-lines {the bound goes right before the transient, from its step, stop, start and largest step} -body {

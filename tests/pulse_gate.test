@@ -3,7 +3,6 @@ source [file join $::root sizing size_iq_mixer.tcl]
 set pulse_scratch [scratch pulse_gate_test]
 set pulse_checker [file join $::root tests pulse_gate_readback.py]
 set pulse_results [file join $::root sizing results.txt]
-unset -nocomplain pulse_record
 
 proc pulse_read {path} {
     set handle [open $path]
@@ -97,16 +96,10 @@ proc pulse_readback {path widths} {
 # test that needs them; every later test gets the same or the same error, so a
 # record that does not read fails only the tests that use it
 proc pulse_choice {} {
-    if {![info exists ::pulse_record]} {
-        set code [catch {
-            lassign [pulse_chosen $::pulse_results] candidate widths
-            list $candidate $widths [lo::netlist [dict get $sizing::lo_candidates $candidate]]
-        } result]
-        set ::pulse_record [list $code $result]
+    once pulse_choice {
+        lassign [pulse_chosen $::pulse_results] candidate widths
+        list $candidate $widths [lo::netlist [dict get $sizing::lo_candidates $candidate]]
     }
-    lassign $::pulse_record code result
-    if {$code} {error $result}
-    return $result
 }
 
 proc pulse_widths {} {lindex [pulse_choice] 1}

@@ -24,6 +24,20 @@ proc magic_script {script} {
     exec magic -dnull -noconsole -rcfile $::magicrc << "$script\nquit -noprompt\n" 2>@1
 }
 
+# the result of a script, run on the first call for its name in a test file;
+# a later call gets the same result, or the same error again, so a setup that
+# fails fails every test that needs it and no other
+proc once {name script} {
+    if {![dict exists $::once_results $name]} {
+        set code [catch {uplevel 1 $script} result]
+        if {$code == 2} {set code 0}
+        dict set ::once_results $name [list $code $result]
+    }
+    lassign [dict get $::once_results $name] code result
+    if {$code} {error $result}
+    return $result
+}
+
 # a fresh folder build/NAME.XXXXXX for one test run
 proc scratch {name} {
     set build [file join $::root build]
@@ -40,6 +54,7 @@ if {[llength $names]} {set files [lmap name $names {file join $::root tests $nam
 foreach file $files {
     puts "== [file tail $file]"
     set ::scratch_made {}
+    set ::once_results {}
 
     # a file that stops on an error still leaves no scratch folder behind
     try {

@@ -1,7 +1,6 @@
 source [file join $::root sizing size_iq_mixer.tcl]
 
 set sizing_scratch [scratch sizing_test]
-unset -nocomplain sizing_read sizing_derived
 
 # figures that hold every limit with its margin and a little more
 set sizing_good {gain_db -1.0 iip3_dbm 8.0 vgs_max_v 1.5 off_margin_v 0.3 lo_est_ma 1.5}
@@ -103,12 +102,7 @@ test sizing-pick-none {no candidate is an error} -body {
 # gets the same records or error, so a record that does not read fails only the
 # tests that use it
 proc sizing_records {} {
-    if {![info exists ::sizing_read]} {
-        set ::sizing_read [list [catch {sizing::read_records [file join $::root sizing results.txt]} result] $result]
-    }
-    lassign $::sizing_read code result
-    if {$code} {error $result}
-    return $result
+    once sizing_records {sizing::read_records [file join $::root sizing results.txt]}
 }
 
 test sizing-outputs-match {mixer/sizes.* and docs/sizing.md are what the script writes from the committed record} -body {
@@ -292,16 +286,10 @@ test sizing-simulate-failure {a vb run whose ngspice fails stops the sweep} -bod
 # figures that the sweep takes from formulas, against its own runs at the chosen
 # point, which is derived once like the record
 proc sizing_chosen {} {
-    if {![info exists ::sizing_derived]} {
-        set code [catch {
-            set derived [sizing::derive [sizing_records]]
-            dict get $derived points [dict get [sizing::chosen_point $derived] id]
-        } result]
-        set ::sizing_derived [list $code $result]
+    once sizing_chosen {
+        set derived [sizing::derive [sizing_records]]
+        dict get $derived points [dict get [sizing::chosen_point $derived] id]
     }
-    lassign $::sizing_derived code result
-    if {$code} {error $result}
-    return $result
 }
 
 test sizing-off-level {the off level from the formula at ff_hot is within 30 mV of the lowest gate voltage of the steady ff_hot run} -body {

@@ -71,7 +71,7 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 
 The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the row with the DC-block, VB start and area tests that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the run of 60862a2 signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run then used about 9% of the 50-minute budget.
 
-The last two rows were run later, side by side on this machine, c70bafd pinned to cores 2 and 3 and 1553af8 to cores 4 and 5, each from a fresh clone with an empty HOME. The machine ran about 2.4 times slower than on the day of b7a3ba0 (the unchanged drc check took 34 s in both reports, against 13.3 s), so the two rows are priced against each other and not against the rows above. The study repairs add 32 cases and about 9 s of CPU time. Two other whole runs of 1553af8 on cores 0 and 1 took 673 and 693 s. The whole run now uses about 21% of the 50-minute budget on this machine.
+The last two rows were run later, side by side on this machine, c70bafd pinned to cores 2 and 3 and 1553af8 to cores 4 and 5, each from a fresh clone with an empty HOME. The machine ran about 2.4 times slower than on the day of b7a3ba0 (the unchanged drc check took 34 s in both reports, against 13.3 s), so the two rows are priced against each other and not against the rows above. The study repairs add 32 cases and about 9 s of CPU time. Two other whole runs of 1553af8 on cores 0 and 1 took 673 and 693 s. The whole run now uses about 21% of the 50-minute budget on this machine. The commit after 1553af8 moves the once-only setup of the test files into tests/run.tcl and adds tests/once.test, four cases without simulation.
 
 `make characterise-lo` is not part of CI either. Its 16 ngspice runs of the LO chain and the pulse gate, on their schematics and extractions at three corners, took 68 s on 4 cores.
 
