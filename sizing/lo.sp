@@ -100,6 +100,14 @@ else
 end
 echo "chain chain_in $&chain_rise $&chain_fall"
 
+* high and low level of each switch gate
+foreach gate g_p0 g_p1 g_p2 g_p3
+  unlet gate_peak gate_low
+  meas tran gate_peak max v(xdut.$gate) from=$&from to=$&tstop
+  meas tran gate_low min v(xdut.$gate) from=$&from to=$&tstop
+  echo "gate $gate peak $&gate_peak min $&gate_low"
+end
+
 * supply current, and the charge that each input source delivers on its rising side
 meas tran supply_mean avg i(vvdd) from=$&from to=$&tstop
 let idd_ma = -1e3 * supply_mean

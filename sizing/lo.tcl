@@ -234,6 +234,11 @@ proc lo::parse {text} {
         } elseif {[regexp {^idd_ma =\s*(.*)$} $line -> value]} {
             if {[dict exists $result idd_ma]} {error "$where: idd_ma given twice"}
             dict set result idd_ma [mixer::value $value "$where: idd_ma"]
+        } elseif {[string match "gate *" $line]} {
+            if {![regexp {^gate (\S+) peak (\S*) min (\S*)$} $line -> name peak low]} {error "$where: cannot read '$line'"}
+            if {$name ni {g_p0 g_p1 g_p2 g_p3}} {error "$where: unknown gate $name"}
+            if {[dict exists $result gate $name]} {error "$where: gate $name given twice"}
+            dict set result gate $name [list [mixer::value $peak "$where: $name peak"] [mixer::value $low "$where: $name min"]]
         } elseif {[string match "supply *" $line]} {
             if {![regexp {^supply (\S*)$} $line -> value]} {error "$where: cannot read '$line'"}
             if {[dict exists $result supply]} {error "$where: supply given twice"}
@@ -256,6 +261,16 @@ proc lo::parse {text} {
         if {![dict exists $result input $name]} {error "no line for input $name"}
     }
     return $result
+}
+
+# high and low level of every switch gate of a run, which older logs lack
+proc lo::gate_levels {parsed} {
+    set levels {}
+    foreach name {g_p0 g_p1 g_p2 g_p3} {
+        if {![dict exists $parsed gate $name]} {error "no line for gate $name"}
+        dict set levels $name [dict get $parsed gate $name]
+    }
+    return $levels
 }
 
 proc lo::read_run {folder} {

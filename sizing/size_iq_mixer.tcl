@@ -7,6 +7,7 @@ source [file join $sizing_folder choose.tcl]
 source [file join $sizing_folder lo_step.tcl]
 source [file join $sizing_folder dcblock.tcl]
 source [file join $sizing_folder vb_step.tcl]
+source [file join $sizing_folder forms_step.tcl]
 source [file join [file dirname $sizing_folder] benches study ideal_exact.tcl]
 
 namespace eval sizing {
@@ -259,7 +260,7 @@ proc sizing::read_records {path} {
         if {[string trim $line] eq "" || [string match #* $line]} continue
         if {[catch {llength $line} count] || $count != 3} {error "$path line $index does not read as a record"}
         lassign $line kind key figures
-        if {$kind ni {device vb point chosen ideal lo lo_sample lo_mixer lo_check dcblock vb_mos vb_start vb_stress}} {error "$path line $index: unknown record $kind"}
+        if {$kind ni {device vb point chosen ideal lo lo_sample lo_mixer lo_check dcblock vb_mos vb_start vb_stress form_vb form_hand form_stress form_bench form_start form_lo form_lo_mixer}} {error "$path line $index: unknown record $kind"}
         if {[catch {dict size $figures}]} {error "$path line $index: figures do not read"}
         lappend records [list $kind $key $figures]
     }
@@ -416,7 +417,7 @@ proc sizing::sizes_spice {derived pick} {
         ".param mixer_cc=[sizing::engineering [dict get $core cc] F] mixer_rb=[sizing::engineering [dict get $core rb] ohm]" \
         ".param mixer_cdc=[dict get $core cdc] mixer_rif=[dict get $core rif] mixer_cvb=[dict get $core cvb]"]
     set network {}
-    foreach name {vbform rw rl wd ngd tap} {
+    foreach name {vbform rw rl wd ngd tap ld r2 wm ngm} {
         if {[dict exists $core $name]} {lappend network "mixer_vb_$name=[dict get $core $name]"}
     }
     lappend lines ".param [join $network]"
@@ -453,14 +454,14 @@ proc sizing::sizes_tcl {derived pick} {
         "    variable rif [format %.0f [format %.4g [sizing::si [dict get $core rif]]]]" \
         "    variable cvb [format %.4g [expr {[sizing::si [dict get $core cvb]] * 1e15}]]" \
         "" \
-        "    # vb network (form 1 replica, 2 tapped replica, 3 divider), lengths and widths in um" \
+        "    # vb network (form 1 replica, 2 tapped replica, 3 divider, 4 replica less a mirrored drop), lengths and widths in um" \
         "    variable vb_form [dict get $core vbform]"]
-    foreach name {rw rl wd} {
+    foreach name {rw rl wd ld r2 wm} {
         if {[dict exists $core $name]} {
             lappend lines "    variable vb_$name [format %.4g [expr {[sizing::si [dict get $core $name]] * 1e6}]]"
         }
     }
-    foreach name {ngd tap} {
+    foreach name {ngd ngm tap} {
         if {[dict exists $core $name]} {lappend lines "    variable vb_$name [dict get $core $name]"}
     }
     if {[dict exists $core cvbform] && [dict get $core cvbform] == 1} {
@@ -635,6 +636,7 @@ proc sizing::report {derived lo pick sized} {
     lappend out {*}[sizing::report_dcblock [dict get $sized dcblock]]
     lappend out {*}[sizing::report_vb [dict get $sized vb]]
     lappend out {*}[sizing::report_rest $sized]
+    lappend out {*}[sizing::report_forms [dict get $sized forms]]
 
     lappend out "## Chosen point and LO path" ""
     lappend out "The chosen combination is the screened one whose least margin is greatest, each margin counted in units of the margin it must keep. On a tie the smaller supply current wins."
@@ -667,7 +669,15 @@ proc sizing::report {derived lo pick sized} {
     set cdc [sizing::si [dict get $final cdc]]
     set parts [dict get $sized vb variants $rest [dict get $sized variant] parts]
     set dcblock_area [expr {2 * 2 * 1e15 * $cdc / 1.5}]
-    lappend out "The sizes carry a DC-block cap of [sizing::f %.3g [expr {1e12 * $cdc}]] pF and the VB network [dict get $sized variant]: a feed of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final rl]]}]] um, a diode of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final wd]]}]] um in [dict get $final ngd] fingers and Cvb of [sizing::f %.3g [expr {1e12 * [sizing::si [dict get $final cvb]]}]] pF. The two DC-block caps take about [sizing::f %.0f $dcblock_area] um2 at twice their plate area at 1.5 fF/um2, and the VB network about [sizing::f %.0f [dict get $parts total]] um2 on the bases of the VB section. The block's estimate is in docs/area.md."
+    if {[dict size [dict get $sized forms]]} {
+        set form [dict get $sized forms chosen]
+        set network_text "the $form form of the section on VB forms ([sizing::form_parts [dict get $sizing::forms $form]]) with the decoupling of [dict get $sized variant] and Cvb of [sizing::f %.3g [expr {1e12 * [sizing::si [dict get $final cvb]]}]] pF"
+        set area_text "the VB network of [dict get $sized variant] about [sizing::f %.0f [dict get $parts total]] um2 on the bases of the VB section, before the $form form replaced its feed and diode"
+    } else {
+        set network_text "the VB network [dict get $sized variant]: a feed of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final rl]]}]] um, a diode of [sizing::f %.4g [expr {1e6 * [sizing::si [dict get $final wd]]}]] um in [dict get $final ngd] fingers and Cvb of [sizing::f %.3g [expr {1e12 * [sizing::si [dict get $final cvb]]}]] pF"
+        set area_text "the VB network about [sizing::f %.0f [dict get $parts total]] um2 on the bases of the VB section"
+    }
+    lappend out "The sizes carry a DC-block cap of [sizing::f %.3g [expr {1e12 * $cdc}]] pF and $network_text. The two DC-block caps take about [sizing::f %.0f $dcblock_area] um2 at twice their plate area at 1.5 fF/um2, and $area_text. The block's estimate is in docs/area.md."
     lappend out ""
     return [join $out \n]
 }
@@ -726,6 +736,12 @@ proc sizing::outputs {records out} {
         }
     }
     set network [sizing::derive_network $derived $records $pick]
+    set forms [sizing::derive_forms $derived $records $pick]
+    dict set network forms $forms
+    if {[dict size $forms]} {
+        dict set network core [sizing::form_core [dict get $derived device] [dict get $network core] \
+            [dict get $forms chosen] [dict get $forms w] [dict get $forms ratio]]
+    }
     set report [sizing::report $derived $lo $pick $network]
     dict set derived points $point_name core [dict get $network core]
     sizing::write_file [file join $out mixer sizes.tcl] [sizing::sizes_tcl $derived $pick]
@@ -826,7 +842,7 @@ proc sizing::main {arguments} {
                 set arguments [lassign $arguments from]
                 set simulate none
             }
-            --lo - --checks - --network {
+            --lo - --checks - --network - --forms {
                 set step [string range $option 2 end]
             }
             --out {
@@ -840,16 +856,18 @@ proc sizing::main {arguments} {
     set folder [file join $root build sizing]
 
     # a step again on the record drops its own records and those of the steps after it
+    set forms {form_vb form_hand form_stress form_bench form_start form_lo form_lo_mixer}
     set network {dcblock vb_mos vb_start vb_stress}
     set dropped [dict create \
-        lo [list lo lo_sample lo_mixer lo_check chosen ideal {*}$network] \
+        lo [list lo lo_sample lo_mixer lo_check chosen ideal {*}$network {*}$forms] \
         checks {lo_check chosen ideal} \
-        network $network]
+        network [list {*}$network {*}$forms] \
+        forms $forms]
     switch -- $simulate {
         all {
             set records [sizing::simulate $folder]
         }
-        lo - checks - network {
+        lo - checks - network - forms {
             set records {}
             foreach record [sizing::read_records $from] {
                 if {[lindex $record 0] ni [dict get $dropped $simulate]} {lappend records $record}
@@ -876,6 +894,11 @@ proc sizing::main {arguments} {
         }
         if {$simulate in {all lo network}} {
             lappend records {*}[sizing::simulate_network $folder $derived $pick]
+            sizing::write_records $partial $records
+        }
+        if {$simulate in {all lo network forms}} {
+            set network [sizing::derive_network $derived $records $pick]
+            lappend records {*}[sizing::simulate_forms [file join $folder forms] $derived $pick $network]
         }
         sizing::write_records $from $records
     }

@@ -61,6 +61,16 @@ proc bench::deck {template core corner {core_parameters {}} {deck_parameters {}}
     return "[string range $text 0 $newline][join $header \n]\n[string range $text $newline+1 end]"
 }
 
+# the deck with the supply of its corner replaced, for the runs beside the
+# locked corners (a slow corner at the highest supply, say); the deck must set
+# its supply once, as bench::deck writes it
+proc bench::supply {deck supply} {
+    if {![mixer::is_number $supply] || $supply <= 0} {error "supply '$supply' is not a voltage"}
+    set count [regsub -all {(?n)^\.param vdd=\S+$} $deck ".param vdd=$supply" deck]
+    if {$count != 1} {error "the deck sets its supply $count times, not once"}
+    return $deck
+}
+
 # one folder a run, one thread a run
 proc bench::prepare {folder deck} {
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
