@@ -16,7 +16,8 @@ namespace eval sizing {
         replica           {vbform 1 rw 0.5u rl 100u wd 200u ngd 40 ld 0.13u}
         falling           {vbform 4 rw 0.5u rl 50u wd 20u ngd 4 ld 0.13u r2 100u wm 20u ngm 4}
         threshold         {vbform 1 rw 0.5u rl 100u wd 2u ngd 1 ld 8u}
-        threshold_falling {vbform 4 rw 0.5u rl 12.5u wd 1u ngd 1 ld 0.7u r2 70u wm 1.4u ngm 1}
+        threshold_falling {vbform 4 rw 0.5u rl 12.5u wd 1u ngd 1 ld 1u r2 60u wm 1.7u ngm 1}
+        threshold_steep   {vbform 4 rw 0.5u rl 12.5u wd 1u ngd 1 ld 0.7u r2 70u wm 1.4u ngm 1}
     }
     variable form_parameters {vbform rw rl wd ngd ld r2 wm ngm tap}
     variable form_supplies {1.08 1.2 1.32}
@@ -669,7 +670,7 @@ proc sizing::report_forms {forms} {
     set at [dict get $forms at rows]
 
     lappend out "## VB forms over the supply range" ""
-    lappend out "The replica's VB follows the switch threshold and rises with the supply, so it is highest at ss at 1.32 V, where the gate stress binds, and low at ss_hot at 1.08 V, where IIP3 through the LO path binds. Four forms are compared at the chosen switch point ($point), each with the network step's DC-block cap and MOS decoupling cap and with the pulse gates resting low. The replica is the network step's choice. The falling replica takes VB below its diode through an rppd drop that carries a mirrored copy of the diode current, so VB falls as the feed current rises with VDD (form 4 of vb_network). The threshold form runs a long, narrow diode near its zero-temperature-coefficient current density, so its VB holds up at hot. The threshold falling form combines the two. Every figure of this section was recorded by `tclsh sizing/size_iq_mixer.tcl --forms` on the recorded sweep."
+    lappend out "The replica's VB follows the switch threshold and rises with the supply, so it is highest at ss at 1.32 V, where the gate stress binds, and low at ss_hot at 1.08 V, where IIP3 through the LO path binds. Four forms are compared at the chosen switch point ($point), each with the network step's DC-block cap and MOS decoupling cap and with the pulse gates resting low. The replica is the network step's choice. The falling replica takes VB below its diode through an rppd drop that carries a mirrored copy of the diode current, so VB falls as the feed current rises with VDD (form 4 of vb_network). The threshold form runs a long, narrow diode near its zero-temperature-coefficient current density, so its VB holds up at hot. The threshold falling form combines the two, and the threshold steep form is the same with a shorter diode and a longer drop, so that VB falls faster with VDD. Every figure of this section was recorded by `tclsh sizing/size_iq_mixer.tcl --forms` on the recorded sweep."
     lappend out ""
     lappend out "| Form | vb_network form | Parts, rppd 0.5 um wide, W/L of the devices |"
     lappend out "|---|---|---|"
@@ -776,10 +777,10 @@ proc sizing::report_forms {forms} {
 
     # gate levels through the lo path
     lappend out "### Gate levels through the LO path" ""
-    lappend out "Each switch gate's high and low level through the LO path ($form_candidate, sizing/lo.sp without RF) at every corner and supply, with the lowest of the four gate peaks as the gate high, the lowest gate level as its low and the lowest pulse peak. Gain and IIP3 through the LO path stand beside the rows where they were run, at each corner's own supply with nominal MIM."
+    lappend out "Each switch gate's high and low level through the LO path ($form_candidate, sizing/lo.sp without RF) at every corner and supply, with the lowest of the four gate peaks as the gate high, the lowest gate level as its low and the lowest pulse peak. The supply current is the whole VDD current of the run, the LO path with the VB network's feed. Gain and IIP3 through the LO path stand beside the rows where they were run, at each corner's own supply with nominal MIM."
     lappend out ""
-    lappend out "| Form | Point | Corner | Supply (V) | VB (V) | Gate high (V) | Gate low (V) | Pulse peak (V) | Gain (dB) | IIP3 (dBm) |"
-    lappend out "|---|---|---|---|---|---|---|---|---|---|"
+    lappend out "| Form | Point | Corner | Supply (V) | VB (V) | Gate high (V) | Gate low (V) | Pulse peak (V) | Supply current (mA) | Gain (dB) | IIP3 (dBm) |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {name points} [dict get $forms lo] {
         dict for {id rows} $points {
             if {![dict size [dict get $rows levels]]} continue
@@ -792,7 +793,7 @@ proc sizing::report_forms {forms} {
                         set gain [sizing::f %.2f [dict get $rows mixer gain $corner 1]]
                         set iip3 [sizing::f %.2f [dict get $rows mixer iip3 $corner 1]]
                     }
-                    lappend out "| $name | $id | $corner | $supply | [sizing::f %.3f [sizing::form_vb $table $name $corner $supply]] | [sizing::f %.3f [dict get $level gate_peak_v]] | [sizing::f %.3f [dict get $level gate_low_v]] | [sizing::f %.3f [dict get $level pulse_peak_v]] | $gain | $iip3 |"
+                    lappend out "| $name | $id | $corner | $supply | [sizing::f %.3f [sizing::form_vb $table $name $corner $supply]] | [sizing::f %.3f [dict get $level gate_peak_v]] | [sizing::f %.3f [dict get $level gate_low_v]] | [sizing::f %.3f [dict get $level pulse_peak_v]] | [sizing::f %.3f [dict get $level idd_ma]] | $gain | $iip3 |"
                 }
             }
         }

@@ -13,7 +13,7 @@ proc forms_case {name} {
 test forms-vb-good {every form's vb and feed current, the current drawn from vdd} -body {
     set parsed [sizing::form_vb_parse [forms_case vb_good.txt]]
     list [dict get $parsed replica vb_v] [format %.3f [dict get $parsed replica feed_ua]] [dict size $parsed]
-} -result {1.04837 2.812 4}
+} -result {1.04837 2.812 5}
 
 foreach {name case message} {
     garbled vb_garbled.txt {*falling current*}
@@ -132,7 +132,7 @@ test forms-core {the form replaces the network and keeps the step's passives} -b
     set device [dict create tt [dict create 10u [dict create cgate_f 13e-15]]]
     set core [sizing::form_core $device {cdc 1.5p rdc 3.75 cvb 0.25p cvbform 1 cvbw 5.04u cvbl 4u cvbng 4 vbform 1 rl 100u wd 200u tap 0.6} threshold_falling 10u 0.7]
     list [dict get $core cdc] [dict get $core cvbw] [dict get $core vbform] [dict get $core rl] [dict get $core r2] [dict exists $core tap]
-} -result {1.5p 5.04u 4 12.5u 70u 0}
+} -result {1.5p 5.04u 4 12.5u 60u 0}
 
 test forms-core-unknown {an unknown form fails} -body {
     sizing::form_core {} {} tapped 10u 0.7

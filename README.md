@@ -202,11 +202,11 @@ Both decks include benches/mixer_drive.inc, which holds the LO pulses, the IF lo
 
 benches/study/ideal_exact.tcl integrates the ideal-switch circuit directly and gives the gain that the gain bench must read on ideal_core.
 
-The study core takes VB from an ideal source by default (`vbform 0`), or from one of the networks that the block can make on chip from VDD: a replica of VCM plus the VGS of a diode-connected switch device (`vbform 1`), the same replica tapped by a divider (`vbform 2`), or an rppd divider of VDD (`vbform 3`).
+The study core takes VB from an ideal source by default (`vbform 0`), or from one of the networks that the block can make on chip from VDD: a replica of VCM plus the VGS of a diode-connected switch device (`vbform 1`), the same replica tapped by a divider (`vbform 2`), an rppd divider of VDD (`vbform 3`), or the replica with VB taken below it through an rppd drop that carries a mirrored copy of the diode current (`vbform 4`). Its parameter `mim` scales the MIM caps (coupling, DC block, an ideal Cvb) to a corner of the kit's cap_cmim.
 
 ## Sizing
 
-`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. At the chosen point it then sweeps the DC-block cap, and starts the LO from rest with VB free for every VB network variant and both rest states of the pulse gates, and chooses the network and the rest state. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step and the steps after it again on the recorded sweep, `--checks` only the runs of the chosen combination, and `--network` only the DC-block and VB network steps. None of these steps is part of the tests. Every run of the study and of the benches' run pool (`bench::simulate_all` in benches/study/bench.tcl) stops after a bound of accepted time points, four times its transient's span over its largest step plus 10000, and a run that reaches it fails with its deck's title line, because a run whose time step collapses would otherwise hold the whole study (docs/sizing.md). Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
+`make sizing` runs `sizing/size_iq_mixer.tcl`, which sizes the switches, the coupling caps, the gate bias resistors, the VB network and the LO path on the study core, and writes the chosen sizes to `mixer/sizes.tcl` (for the layout script) and `mixer/sizes.spice` (for the schematic), with its report in docs/sizing.md. It first sweeps the switch points with ideal 25% pulses, then drives every point that still holds its margins through each LO path candidate (chains and pulse gates, at schematic level) and chooses the combination of point and LO path on the simulated figures. At the chosen point it then sweeps the DC-block cap, and starts the LO from rest with VB free for every VB network variant and both rest states of the pulse gates, and chooses the network and the rest state. It then compares VB forms over the whole supply range: VB of each form at every corner at 1.08, 1.2 and 1.32 V, the gate stress at ff_cold, ff_hot, ss_cold and ss_hot at 1.32 V with the MIM caps at their larger corner, IIP3 at 1.08 V with them at their smaller corner as well, and gate levels, gain and IIP3 through the chosen LO path, and the sizes carry the chosen form. `tclsh sizing/size_iq_mixer.tcl --lo` runs the LO path step and the steps after it again on the recorded sweep, `--checks` only the runs of the chosen combination, `--network` the DC-block, VB network and VB form steps, and `--forms` only the VB form step. None of these steps is part of the tests. Every run of the study and of the benches' run pool (`bench::simulate_all` in benches/study/bench.tcl) stops after a bound of accepted time points, four times its transient's span over its largest step plus 10000, and a run that reaches it fails with its deck's title line, because a run whose time step collapses would otherwise hold the whole study (docs/sizing.md). Every run's figures are recorded in `sizing/results.txt`, and the tests check that the committed sizes and report are what `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` writes from that record.
 
 | File | Contents |
 |---|---|
@@ -220,6 +220,8 @@ The study core takes VB from an ideal source by default (`vbform 0`), or from on
 | sizing/dcblock.tcl | the DC-block cap sweep at the chosen point, the input impedance at RF and the hand loss of the series divider |
 | sizing/start.sp, sizing/start.tcl | LO start from rest with VB free: lowest and highest VB, settled VB, recovery time and feed current, and the hand dip |
 | sizing/vb_step.tcl | the VB network variants (feed scale, Cvb as MIM or MOS), their starts at ss_cold, ff_cold and ff_hot, their area and the choice of each rest state |
+| sizing/forms_step.tcl | the VB forms, their VB at every corner and supply, the stress set, start, benches with ideal pulses and through the LO path, the switch points run again, and the chosen form |
+| sizing/vb_hand.tcl | VB of a form by hand from the kit's device and rppd models, and the gate stress by hand |
 | sizing/area.tcl | docs/area.md, the block-area estimate from signoff's cell areas (`make area`, after `make signoff`) |
 
 ## Repository
