@@ -1,5 +1,5 @@
 # every cell that make builds, with the generator call that draws it
-# the _rb, _rif, _vb, _cc and _dc cells carry the block's sizes from
+# the _rb, _rif, _vb, _vbdrop, _cc and _dc cells carry the block's sizes from
 # mixer/sizes.tcl, turned into bar lengths and unit sides with the kit's
 # formulas (tests passives-real-sizes and benches/passives/check.tcl check them);
 # switch_quad_vb is the vb decoupling, a long-gate quad whose drains, sources
@@ -16,7 +16,8 @@ set shelf::library {
     rppd_array      {rppd_array name rppd_array}
     rppd_array_rb   {rppd_array name rppd_array_rb count 4 w 0.5 l 45.25 dummies 1}
     rppd_array_rif  {rppd_array name rppd_array_rif count 4 w 0.5 l 39.11 dummies 1}
-    rppd_array_vb   {rppd_array name rppd_array_vb count 1 w 0.5 l 100 dummies 1}
+    rppd_array_vb   {rppd_array name rppd_array_vb count 1 w 0.5 l 12.5 dummies 1}
+    rppd_array_vbdrop {rppd_array name rppd_array_vbdrop count 1 w 0.5 l 60 dummies 1}
     rppd_array_min  {rppd_array name rppd_array_min count 1 w 0.5 l 0.5 dummies 1}
     cmim_array      {cmim_array name cmim_array}
     cmim_array_cc   {cmim_array name cmim_array_cc unit 4.44 units 4 groups 4 rows 2 track 1 space 2.5}

@@ -13,12 +13,16 @@ namespace eval sizes {
     variable rif 20000
     variable cvb 250
 
-    # vb network (form 1 replica, 2 tapped replica, 3 divider), lengths and widths in um
-    variable vb_form 1
+    # vb network (form 1 replica, 2 tapped replica, 3 divider, 4 replica less a mirrored drop), lengths and widths in um
+    variable vb_form 4
     variable vb_rw 0.5
-    variable vb_rl 100
-    variable vb_wd 200
-    variable vb_ngd 40
+    variable vb_rl 12.5
+    variable vb_wd 1
+    variable vb_ld 1
+    variable vb_r2 60
+    variable vb_wm 1.7
+    variable vb_ngd 1
+    variable vb_ngm 1
 
     # vb decoupling as an nmos with its gate on vb, width and length in um
     variable cvb_form mos

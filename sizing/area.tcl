@@ -12,13 +12,16 @@ namespace eval area {
         rppd_array_rb     1 "four gate bias resistors"
         rppd_array_rif    1 "four IF bias resistors"
         rppd_array_vb     1 "VB feed resistor"
+        rppd_array_vbdrop 1 "VB drop resistor"
         cmim_array_cc     1 "four LO coupling caps"
         cmim_array_dc     1 "two RF DC-block caps"
         switch_quad_vb    1 "VB decoupling, a quad of 4 um gates on VB"
     }
 
-    # the cell whose area per um of switch gate width prices the vb diode
+    # the cell whose area per um of switch gate width prices the vb devices,
+    # and its gate length in um
     variable device_cell switch_quad_w20
+    variable device_length 0.13
 
     # drawn lo cells and their part of the sizing study's lo netlist, whose
     # gate widths check that price
@@ -38,7 +41,7 @@ namespace eval area {
     variable shield_wire 0.5
     variable shield_gap 0.5
 
-    # routing channels, as a share of the drawn cells and the vb diode
+    # routing channels, as a share of the drawn cells and the vb devices
     variable routing_share 0.20
 
     variable pending_name release:miss:block_area
@@ -193,11 +196,21 @@ proc area::quad_gate_width {path} {
 
 proc area::number {value} {format %.1f $value}
 
-# 1 and 2 are replicas with a diode, 3 is a divider without one
-proc area::has_diode {sizes path} {
+# the vb devices that are not drawn, with the size that holds the gate width
+# of each: 1 and 2 are replicas with a diode, 3 is a divider without one and 4
+# a replica whose drop is set by a mirror
+proc area::vb_devices {sizes path} {
     set form [dict get [dict merge {vb_form ""} $sizes] vb_form]
-    if {$form ni {1 2 3}} {error "sizes $path: sizes::vb_form is '$form', not 1, 2 or 3"}
-    expr {$form != 3}
+    switch -- $form {
+        1 - 2 {return {diode vb_wd}}
+        3 {return {}}
+        4 {return {diode vb_wd mirror vb_wm}}
+    }
+    error "sizes $path: sizes::vb_form is '$form', not 1, 2, 3 or 4"
+}
+
+proc area::vb_part {sizes path} {
+    join [list VB [join [dict keys [area::vb_devices $sizes $path]] " and "]]
 }
 
 # gate width and area per um of gate width of the pricing quad and of each
@@ -217,7 +230,7 @@ proc area::densities {areas sizes sizes_path library_path} {
 }
 
 # rows of part, count, unit area, area and basis, drawn cells first; without
-# densities the block has no vb diode
+# densities the block has no vb devices
 proc area::estimate {areas sizes sizes_path densities} {
     variable drawn
     variable device_cell
@@ -236,13 +249,23 @@ proc area::estimate {areas sizes sizes_path densities} {
         lappend rows [list $cell $count $unit [expr {$count * $unit}] "$what, drawn ($cell.area_um2)"]
     }
 
-    set diode 0.0
+    set devices 0.0
     if {[dict size $densities]} {
         lassign [dict get $densities $device_cell] gate_width per_um
-        set width [area::size $sizes $sizes_path vb_wd]
-        set diode [expr {$width * $per_um}]
-        lappend rows [list "VB diode" 1 $diode $diode \
-            "[format %g $width] um of gate width (vb_wd) at the [format %.2f $per_um] um2 per um of $device_cell ([area::number [dict get $areas $device_cell]] um2 for [format %g $gate_width] um of switch gate width)"]
+        set width 0.0
+        set parts {}
+        foreach name [dict values [area::vb_devices $sizes $sizes_path]] {
+            set size [area::size $sizes $sizes_path $name]
+            set width [expr {$width + $size}]
+            dict set parts $name [format %g $size]
+        }
+        set devices [expr {$width * $per_um}]
+        set names [dict keys $parts]
+        if {[dict size $parts] > 1} {
+            set names [join [lmap {name size} $parts {string cat "$name $size"}] " and "]
+        }
+        lappend rows [list [area::vb_part $sizes $sizes_path] 1 $devices $devices \
+            "[format %g $width] um of gate width ($names) at the [format %.2f $per_um] um2 per um of $device_cell ([area::number [dict get $areas $device_cell]] um2 for [format %g $gate_width] um of switch gate width)"]
     }
 
     # ring round each drawn switch quad, gap included
@@ -261,9 +284,11 @@ proc area::estimate {areas sizes sizes_path densities} {
     lappend rows [list "grounded LO shield" 4 $unit [expr {4 * $unit}] \
         "a [format %g $shield_wire] um side wire at [format %g $shield_gap] um spacing on each side of a route as long as the side of a square of the drawn cells ([format %.1f $side] um)"]
 
-    set unit [expr {$routing_share * ($cells + $diode)}]
+    set unit [expr {$routing_share * ($cells + $devices)}]
     set covers "the [area::number $cells] um2 of drawn cells"
-    if {[dict size $densities]} {append covers " and the [area::number $diode] um2 of the VB diode"}
+    if {[dict size $densities]} {
+        append covers " and the [area::number $devices] um2 of the [area::vb_part $sizes $sizes_path]"
+    }
     lappend rows [list "routing" 1 $unit $unit \
         "[format %g [expr {100 * $routing_share}]]% of $covers, about what a 4 um channel between neighbouring drawn cells takes at their present outlines"]
     return $rows
@@ -314,9 +339,10 @@ proc area::pending_line {total largest} {
         "estimated block area at most $target um2, the project's target: [area::number $total] um2$over (docs/area.md); largest part [lindex $largest 0] at [area::number [lindex $largest 3]] um2"
 }
 
-# how the vb diode is priced, and what the drawn lo cells say of that price
-proc area::diode_text {sizes_name densities} {
+# how the vb devices are priced, and what the drawn lo cells say of that price
+proc area::diode_text {sizes sizes_path sizes_name densities} {
     variable device_cell
+    variable device_length
     variable lo_cells
     if {![dict size $densities]} {
         return "Every device of the block is drawn, because the VB network is a divider (vb_form 3 in $sizes_name) and has no diode."
@@ -332,11 +358,31 @@ proc area::diode_text {sizes_name densities} {
         if {$per_um >= $quad} {set denser 0}
     }
     set lo "The drawn LO cells take [join $rates { and }] ([join $widths { and }] um of gate width in the sizing study's LO netlist, sizing/lo.tcl)"
+
+    # form 4 must give the gate length, a replica diode may
+    set devices [area::vb_devices $sizes $sizes_path]
+    set length ""
+    if {[dict size $devices] > 1 || [dict exists $sizes vb_ld]} {
+        set length [area::size $sizes $sizes_path vb_ld]
+    }
+    set price "at the area per um of gate width of the drawn $device_cell, [format %.2f $quad] um2 per um"
+    if {[dict size $devices] > 1} {
+        set text "The [area::vb_part $sizes $sizes_path] are the two devices that are not drawn yet. Both are estimated from their gate widths in $sizes_name $price."
+        set long "Both are long-gate devices"
+        set figure "their figure"
+    } else {
+        set text "The VB diode is the one device that is not drawn yet. It is estimated from its gate width in $sizes_name $price."
+        set long "It is a long-gate device"
+        set figure "its figure"
+    }
+    if {$length ne "" && $length > $device_length} {
+        return "$text $lo. $long at vb_ld of [format %g $length] um, however, and that price is taken at the [format %g $device_length] um gate length of the switch, so $figure errs on the small side."
+    }
     set verdict [expr {$denser ? "so the diode's figure errs on the large side" : "so the diode's figure may be low"}]
-    return "The VB diode is the one device that is not drawn yet. It is estimated from its gate width in $sizes_name at the area per um of gate width of the drawn $device_cell, [format %.2f $quad] um2 per um. $lo, $verdict."
+    return "$text $lo, $verdict."
 }
 
-proc area::document {command report_name sizes_name rows densities} {
+proc area::document {command report_name sizes_path sizes_name sizes rows densities} {
     variable target
     variable limit
     set total [area::total $rows]
@@ -346,7 +392,7 @@ proc area::document {command report_name sizes_name rows densities} {
 
 The block iq_mixer must fit in $limit um2. The project's own target is $target um2, half of that, so that the LO divider of the next release fits in the same block. Each drawn cell is counted at the area that signoff reports for its layout (the figure CELL.area_um2 of $report_name). The LO path is drawn as four inverter_chain_lo and four pulse_gate cells. The layout is not placed yet, so the guard rings, shields and routing are estimated from the drawn cells as their rows state.
 
-[area::diode_text $sizes_name $densities]
+[area::diode_text $sizes $sizes_path $sizes_name $densities]
 
 [area::table $rows]
 
@@ -393,10 +439,12 @@ proc area::main {arguments} {
         set areas [area::read_report [dict get $options -report]]
         set sizes [area::read_sizes [dict get $options -sizes]]
         set densities {}
-        if {[area::has_diode $sizes [dict get $options -sizes]]} {
+        if {[llength [area::vb_devices $sizes [dict get $options -sizes]]]} {
             set densities [area::densities $areas $sizes [dict get $options -sizes] [dict get $options -library]]
         }
         set rows [area::estimate $areas $sizes [dict get $options -sizes] $densities]
+        set document [area::document [join $command] $report_name [dict get $options -sizes] $sizes_name \
+            $sizes $rows $densities]
     } message]} {
         foreach line [split $message \n] {puts "cannot estimate: $line"}
         return 2
@@ -412,7 +460,7 @@ proc area::main {arguments} {
     set output [dict get $options -output]
     file mkdir [file dirname $output]
     set handle [open $output w]
-    puts -nonewline $handle [area::document [join $command] $report_name $sizes_name $rows $densities]
+    puts -nonewline $handle $document
     close $handle
     puts "wrote [area::relative $output]"
 

@@ -36,6 +36,15 @@ namespace eval sizing {
 
     # lo path of the chosen combination, through which the forms are compared
     variable form_candidate nand_medium
+
+    # the lever each form leaves untried, for the report
+    variable form_untried {
+        replica {A high rest would take the start's excess off the gate, but the pulse gates of the LO path rest low, and the pulse logic is chosen again after this step.}
+        falling {A weaker drop keeps VB above VCM + 0.1 V at ff_hot but gives the stress set back at ss_cold, because the subthreshold diode's VB falls by about 0.8 mV/K.}
+        threshold {Its VB rises with the supply, and a drop on the same diode is the threshold falling form.}
+        threshold_falling {Gain and IIP3 through the LO path are limited by the pulses of the LO path at 1.08 V, which this step leaves as they are; the pulse logic and the first stage are chosen again after it.}
+        threshold_steep {A longer drop or a shorter diode lowers VB further at ff_cold, 1.32 V, where it already lies under VCM + 0.1 V.}
+    }
 }
 
 proc sizing::form_point_name {w ratio} {
@@ -670,7 +679,7 @@ proc sizing::report_forms {forms} {
     set at [dict get $forms at rows]
 
     lappend out "## VB forms over the supply range" ""
-    lappend out "The replica's VB follows the switch threshold and rises with the supply, so it is highest at ss at 1.32 V, where the gate stress binds, and low at ss_hot at 1.08 V, where IIP3 through the LO path binds. Four forms are compared at the chosen switch point ($point), each with the network step's DC-block cap and MOS decoupling cap and with the pulse gates resting low. The replica is the network step's choice. The falling replica takes VB below its diode through an rppd drop that carries a mirrored copy of the diode current, so VB falls as the feed current rises with VDD (form 4 of vb_network). The threshold form runs a long, narrow diode near its zero-temperature-coefficient current density, so its VB holds up at hot. The threshold falling form combines the two, and the threshold steep form is the same with a shorter diode and a longer drop, so that VB falls faster with VDD. Every figure of this section was recorded by `tclsh sizing/size_iq_mixer.tcl --forms` on the recorded sweep."
+    lappend out "The replica's VB follows the switch threshold and rises with the supply, so it is highest at ss at 1.32 V, where the gate stress binds, and low at ss_hot at 1.08 V, where IIP3 through the LO path binds. [string totitle [lindex {zero one two three four five six seven eight nine} [llength $names]]] forms are compared at the chosen switch point ($point), each with the network step's DC-block cap and MOS decoupling cap and with the pulse gates resting low. The replica is the network step's choice. The falling replica takes VB below its diode through an rppd drop that carries a mirrored copy of the diode current, so VB falls as the feed current rises with VDD (form 4 of vb_network). The threshold form runs a long, narrow diode near its zero-temperature-coefficient current density, so its VB holds up at hot. The threshold falling form combines the two, and the threshold steep form is the same with a shorter diode and a longer drop, so that VB falls faster with VDD. Every figure of this section was recorded by `tclsh sizing/size_iq_mixer.tcl --forms` on the recorded sweep."
     lappend out ""
     lappend out "| Form | vb_network form | Parts, rppd 0.5 um wide, W/L of the devices |"
     lappend out "|---|---|---|"
@@ -706,6 +715,34 @@ proc sizing::report_forms {forms} {
                     lappend out "| $name | $corner | $supply | [sizing::f %.3f [dict get $row vb_v]] | [sizing::f %.3f $simulated] | [sizing::f %+.1f [expr {1e3 * ([dict get $row vb_v] - $simulated)}]] | [expr {[dict get $row holds] ? "yes" : "no"}] |"
                 }
             }
+        }
+        lappend out ""
+
+        # slopes over supply and temperature, by hand and simulated
+        lappend out "The slopes of VB over the supply (1.08 to 1.32 V) and over temperature (ss_cold to ss_hot) follow, each cell the hand figure and then the simulated one."
+        lappend out ""
+        lappend out "| Form | dVB/dVDD ss_cold (V/V) | dVB/dVDD ss_hot (V/V) | dVB/dT at 1.08 V (mV/K) | dVB/dT at 1.32 V (mV/K) |"
+        lappend out "|---|---|---|---|---|"
+        foreach name $names {
+            if {![dict exists $hand $name]} continue
+            set by_hand {}
+            set by_run {}
+            dict for {corner supplies} [dict get $hand $name] {
+                dict for {supply row} $supplies {
+                    lappend by_hand [list $corner $supply] [dict get $row vb_v]
+                    lappend by_run [list $corner $supply] [sizing::form_vb $table $name $corner $supply]
+                }
+            }
+            set slopes_hand [vb_hand::slopes $by_hand]
+            set slopes_run [vb_hand::slopes $by_run]
+            set cells {}
+            foreach corner {ss_cold ss_hot} {
+                lappend cells "[sizing::f %.3f [dict get $slopes_hand dvb_dvdd $corner]], [sizing::f %.3f [dict get $slopes_run dvb_dvdd $corner]]"
+            }
+            foreach supply {1.08 1.32} {
+                lappend cells "[sizing::f %.2f [expr {1e3 * [dict get $slopes_hand dvb_dt $supply]}]], [sizing::f %.2f [expr {1e3 * [dict get $slopes_run dvb_dt $supply]}]]"
+            }
+            lappend out "| $name | [join $cells { | }] |"
         }
         lappend out ""
     }
@@ -810,6 +847,32 @@ proc sizing::report_forms {forms} {
         }
     }
     lappend out ""
+
+    # what each form holds, and what it leaves untried
+    lappend out "### What each form leaves" ""
+    foreach name $names {
+        set row [dict get $at $name]
+        set faults {}
+        if {[choose::score vgs_max_v [dict get $row vgs_max_v]] < 1} {
+            lassign [dict get $row worst] value corner mode
+            lappend faults "its stress set reads [sizing::f %.3f $value] V at $corner ($mode), over the 1.60 V that keeps the margin"
+        }
+        if {[choose::score off_margin_v [dict get $row off_margin_v]] < 1} {
+            lappend faults "its off margin is [sizing::f %.3f [dict get $row off_margin_v]] V, under the 0.1 V kept"
+        }
+        foreach corner $vb_corners {
+            if {[dict get $row start bounds $corner result] eq "pass"} continue
+            set figures [dict get $row start corners $corner]
+            if {[dict exists $figures unrecovered]} {
+                lappend faults "its VB does not recover after the start at $corner"
+            } else {
+                lappend faults "its VB falls to [sizing::f %.3f [dict get $figures vb_lowest_v]] V at $corner, under VCM + 0.1 V"
+            }
+        }
+        set verdict [expr {[llength $faults] ? "fails: [join $faults {, and }]" : "holds the stress set, the off margin and the start bounds"}]
+        lappend out "The $name form $verdict. [dict get $sizing::form_untried $name]"
+        lappend out ""
+    }
 
     # choice
     set chosen [dict get $forms chosen]

@@ -31,8 +31,29 @@ set area_garbled [area_sizes sizes_garbled.tcl "deliberate test bug: vb_wd is no
     {"variable vb_wd 200\n" "variable vb_wd 2OO\n"}]
 set area_no_taper [area_sizes sizes_no_taper.tcl "deliberate test bug: no lo_taper" \
     {"    variable lo_taper 2.99\n" ""}]
-set area_form [area_sizes sizes_form.tcl "deliberate test bug: vb_form 4, which is no form" \
-    {"variable vb_form 1\n" "variable vb_form 4\n"}]
+set area_form [area_sizes sizes_form.tcl "deliberate test bug: vb_form 5, which is no form" \
+    {"variable vb_form 1\n" "variable vb_form 5\n"}]
+
+# the replica less a mirrored drop (form 4), whose diode and mirror are long-gate
+# devices, and a replica with a long diode
+set area_mirror_changes {
+    "variable vb_form 1\n" "variable vb_form 4\n"
+    "variable vb_rl 100\n" "variable vb_rl 12.5\n"
+    "variable vb_wd 200\n" "variable vb_wd 1\n    variable vb_ld 0.7\n    variable vb_r2 70\n    variable vb_wm 1.4\n"
+    "variable vb_ngd 40\n" "variable vb_ngd 1\n    variable vb_ngm 1\n"
+}
+set area_mirror [area_sizes sizes_mirror.tcl "a copy of the fixed sizes with the vb replica less a mirrored drop (form 4)" \
+    $area_mirror_changes]
+set area_long_diode [area_sizes sizes_long_diode.tcl "a copy of the fixed sizes with a 2 um diode at a gate length of 8 um" \
+    {"variable vb_wd 200\n" "variable vb_wd 2\n    variable vb_ld 8\n"}]
+set area_short_diode [area_sizes sizes_short_diode.tcl "a copy of the fixed sizes with the diode at the switch's gate length" \
+    {"variable vb_wd 200\n" "variable vb_wd 200\n    variable vb_ld 0.13\n"}]
+set area_no_mirror [area_sizes sizes_no_mirror.tcl "deliberate test bug: form 4 without vb_wm" \
+    [lmap change $area_mirror_changes {string map {"    variable vb_wm 1.4\n" ""} $change}]]
+set area_no_length [area_sizes sizes_no_length.tcl "deliberate test bug: form 4 without vb_ld" \
+    [lmap change $area_mirror_changes {string map {"    variable vb_ld 0.7\n" ""} $change}]]
+set area_garbled_mirror [area_sizes sizes_garbled_mirror.tcl "deliberate test bug: vb_wm is no number" \
+    [lmap change $area_mirror_changes {string map {"variable vb_wm 1.4" "variable vb_wm 1,4"} $change}]]
 
 # exit status and output of area.tcl on a planted report and the fixed sizes
 proc area_run {report args} {
@@ -74,15 +95,16 @@ proc area_reasons {output} {
 }
 
 # the estimate of the fixed sizes from the planted figures, term by term; the
-# vb diode's 200 um at the quad's area per um of its 40 um of switch gate width
-proc area_terms {figures} {
+# vb devices' gate width (200 um of diode) at the quad's area per um of its
+# 40 um of switch gate width
+proc area_terms {figures {width 200}} {
     set drawn 0.0
     foreach {cell count} {switch_quad_w20 4 inverter_chain_lo 4 pulse_gate 4 rppd_array_rb 1 rppd_array_rif 1
-                          rppd_array_vb 1 cmim_array_cc 1 cmim_array_dc 1 switch_quad_vb 1} {
+                          rppd_array_vb 1 rppd_array_vbdrop 1 cmim_array_cc 1 cmim_array_dc 1 switch_quad_vb 1} {
         set drawn [expr {$drawn + $count * [dict get $figures $cell]}]
     }
     set quad [dict get $figures switch_quad_w20]
-    set diode [expr {200 * $quad / 40.0}]
+    set diode [expr {$width * $quad / 40.0}]
     set rings [expr {4 * ((sqrt(3 * $quad) + 4) * (sqrt($quad / 3) + 4) - $quad)}]
     set shields [expr {4 * 2 * sqrt($drawn)}]
     expr {1.2 * ($drawn + $diode) + $rings + $shields}
@@ -96,15 +118,15 @@ proc area_read_doc {} {
 }
 
 set area_good {switch_quad_w20 179.2584 inverter_chain_lo 53.7472 pulse_gate 69.9776 rppd_array_rb 368.2746
-               rppd_array_rif 321.4878 rppd_array_vb 482.4144 cmim_array_cc 2379.0096 cmim_array_dc 3483.3928
-               switch_quad_vb 203.3442}
+               rppd_array_rif 321.4878 rppd_array_vb 482.4144 rppd_array_vbdrop 342.0144 cmim_array_cc 2379.0096
+               cmim_array_dc 3483.3928 switch_quad_vb 203.3442}
 
 # sums
 test area-total {the total of the planted report is the estimate summed term by term here, and over the target} -body {
     lassign [area_run report_good] status output
     list $status [expr {abs([area_total $output] - [area_terms $area_good]) < 0.06}] \
         [format %.1f [area_terms $area_good]]
-} -result {1 1 12509.5}
+} -result {1 1 12934.6}
 
 test area-rows {each drawn row is its count times the report's area, and the rows add up to the total} -body {
     lassign [area_run report_good] status output
@@ -124,7 +146,7 @@ test area-rows {each drawn row is its count times the report's area, and the row
     }
     list [llength $rows] $drawn $wrong [expr {abs($sum - [area_total $output]) < 0.7}] \
         [lsearch -inline -all -index 0 $rows {LO path*}]
-} -result {13 9 {} 1 {}}
+} -result {14 10 {} 1 {}}
 
 test area-order {two cells of unequal area in both orders and swapped give one sum and the larger as largest} -body {
     lassign [area_run report_order_ab] status_ab output_ab
@@ -163,11 +185,11 @@ test area-doc {the report names its script and report and holds the table, total
     set lines [split $text \n]
     list [string match "Generated by `tclsh sizing/area.tcl -report *report_good.json -sizes *sizes.tcl` *from *report_good.json*do not edit." [lindex $lines 0]] \
         [llength [area_rows $text]] \
-        [llength [lsearch -all $lines "| 12509.5 | 10000 | 20000 |"]] \
-        [regexp {misses the target of 10000 um2 by 2509.5 um2 but stays inside the block's 20000 um2 limit} $text] \
+        [llength [lsearch -all $lines "| 12934.6 | 10000 | 20000 |"]] \
+        [regexp {misses the target of 10000 um2 by 2934.6 um2 but stays inside the block's 20000 um2 limit} $text] \
         [regexp {The LO path is drawn as four inverter_chain_lo and four pulse_gate cells\.} $text] \
-        [regexp {\| routing \| 1 \| 1869\.2 \| 1869\.2 \| 20% of the 8449\.9 um2 of drawn cells and the 896\.3 um2 of the VB diode,} $text]
-} -result {1 13 1 1 1 1}
+        [regexp {\| routing \| 1 \| 1937\.6 \| 1937\.6 \| 20% of the 8791\.9 um2 of drawn cells and the 896\.3 um2 of the VB diode,} $text]
+} -result {1 14 1 1 1 1}
 
 # the drawn lo cells' area per um of gate width against the quad's 4.48
 test area-density {the drawn LO cells' area per um of gate width is printed, and one not under the quad's says the diode may be low} -body {
@@ -186,9 +208,29 @@ test area-divider {a VB divider has no diode row, and routing covers the drawn c
     lassign [area_run report_good -sizes $area_divider] status output
     set text [area_read_doc]
     list $status [llength [area_rows $output]] [regexp {VB diode \|} $output] \
-        [regexp {\| routing \| 1 \| 1690\.0 \| 1690\.0 \| 20% of the 8449\.9 um2 of drawn cells, about} $output] \
+        [regexp {\| routing \| 1 \| 1758\.4 \| 1758\.4 \| 20% of the 8791\.9 um2 of drawn cells, about} $output] \
         [regexp {Every device of the block is drawn} $text] [regexp {um2 per um} $text]
-} -result {1 12 0 1 1 0}
+} -result {1 13 0 1 1 0}
+
+test area-mirror {a replica less a mirrored drop prices diode and mirror together and calls both long-gate} -body {
+    lassign [area_run report_good -sizes $area_mirror] status output
+    set text [area_read_doc]
+    list $status [expr {abs([area_total $output] - [area_terms $area_good 2.4]) < 0.06}] \
+        [llength [area_rows $output]] \
+        [regexp {\| VB diode and mirror \| 1 \| 10\.8 \| 10\.8 \| 2\.4 um of gate width \(vb_wd 1 and vb_wm 1\.4\) at the 4\.48 um2 per um} $output] \
+        [regexp {The VB diode and mirror are the two devices that are not drawn yet\. Both are estimated} $text] \
+        [regexp {Both are long-gate devices at vb_ld of 0\.7 um, however, and that price is taken at the 0\.13 um gate length of the switch, so their figure errs on the small side\.} $text] \
+        [regexp {errs on the large side|may be low} $text]
+} -result {1 1 14 1 1 1 0}
+
+test area-diode-length {a diode longer than the switch's gate is called long-gate, one at its length is not} -body {
+    lmap sizes [list $area_long_diode $area_short_diode] {
+        lassign [area_run report_good -sizes $sizes] status output
+        set text [area_read_doc]
+        list $status [regexp {It is a long-gate device at vb_ld of 8 um, however, .* so its figure errs on the small side\.} $text] \
+            [regexp {so the diode's figure errs on the large side\.} $text]
+    }
+} -result {{1 1 0} {1 0 1}}
 
 # inputs that must fail, with no report written
 test area-missing-cell {a missing pulse_gate area fails and names its figure, and two missing areas are both named} -body {
@@ -228,23 +270,29 @@ test area-sizes {a missing, broken or garbled sizes file fails, and so does a mi
         garbled [list -sizes $area_garbled] \
         no_taper [list -sizes $area_no_taper] \
         form [list -sizes $area_form] \
+        no_mirror [list -sizes $area_no_mirror] \
+        no_length [list -sizes $area_no_length] \
+        garbled_mirror [list -sizes $area_garbled_mirror] \
         library [list -library [file join $area_cases library_nokit.tcl]]] {
         lassign [area_run report_good {*}$options] status output
         lappend results $name $status [file exists $area_doc]
     }
     return $results
-} -result {missing 2 0 broken 2 0 garbled 2 0 no_taper 2 0 form 2 0 library 2 0}
+} -result {missing 2 0 broken 2 0 garbled 2 0 no_taper 2 0 form 2 0 no_mirror 2 0 no_length 2 0 garbled_mirror 2 0 library 2 0}
 
 test area-sizes-reasons {the sizes failures say what is wrong} -body {
     lmap {name pattern} {
         sizes_broken.tcl "cannot read sizes *sizes_broken.tcl: *"
         sizes_garbled.tcl "sizes *sizes_garbled.tcl: sizes::vb_wd is '2OO', not a positive number"
         sizes_no_taper.tcl "sizes *sizes_no_taper.tcl has no sizes::lo_taper"
-        sizes_form.tcl "sizes *sizes_form.tcl: sizes::vb_form is '4', not 1, 2 or 3"
+        sizes_form.tcl "sizes *sizes_form.tcl: sizes::vb_form is '5', not 1, 2, 3 or 4"
+        sizes_no_mirror.tcl "sizes *sizes_no_mirror.tcl has no sizes::vb_wm"
+        sizes_no_length.tcl "sizes *sizes_no_length.tcl has no sizes::vb_ld"
+        sizes_garbled_mirror.tcl "sizes *sizes_garbled_mirror.tcl: sizes::vb_wm is '1,4', not a positive number"
     } {
         lassign [area_run report_good -sizes [file join $area_scratch $name]] status output
         string match $pattern [lindex [area_reasons $output] 0]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 file delete -force $area_scratch

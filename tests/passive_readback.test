@@ -31,9 +31,9 @@ dict for {cell call} $shelf::library {
 }
 
 # a library that lost its passive entries would make fewer tests above
-test passive-readback-library-count {the library holds five rppd arrays and four MIM arrays} -body {
+test passive-readback-library-count {the library holds six rppd arrays and four MIM arrays} -body {
     set passive_read
-} -result {rppd_array 5 cmim_array 4}
+} -result {rppd_array 6 cmim_array 4}
 
 # damaged copies of rppd_array, cmim_array and cmim_array_cc
 set passive_folder [file join $passive_scratch passive_mutants]

@@ -74,7 +74,7 @@ test passives-real-sizes {the block-size cells hold the sizing within 1 %} -body
     set rows [lsearch -all -inline -regexp [lrange [passives_summary $passives_real] 1 end] {^\S+ \w+ \(}]
     set rows [lsearch -all -inline -not -regexp $rows {^\S+ [RC]1 }]
     list [llength $rows] [lsearch -all -inline -not -glob $rows "* pass"]
-} -result {6 {}}
+} -result {8 {}}
 
 # cmim_array_min is a listed miss, so its known state is held instead, as one
 # C1 row between +15 and +25 % of its formula (+19.25 % since the arrays lost
@@ -226,35 +226,69 @@ test passives-not-passive {a cell of another generator cannot run} -body {
 test passives-no-sized-cells {a whole library without the block-size cells cannot run} -body {
     set summary [passives_summary [passives_planted]]
     list [lindex $summary 0] [llength [lsearch -all $summary "*so its sizes are not checked"]]
-} -result {2 5}
+} -result {2 6}
 
 test passives-missing-library {a missing library cannot run} -body {
     passives_summary [passives_check -library [file join $passives_cases nowhere.tcl]]
 } -result [list 2 "no file [file join $passives_cases nowhere.tcl]"]
 
-# block sizes against the 1 % limit
+# block sizes against the 1 % limit, held against fixed sizes
+proc passives_sized {library args} {
+    passives_check -library [file join $::passives_cases $library.tcl] \
+        -sizes [file join $::passives_cases sizes.tcl] {*}$args
+}
+
 test passives-sizes-over2 {a vb bar 2 % longer than the sizing fails} -body {
-    passives_summary [passives_check -library [file join $passives_cases sizes_vb_over2.tcl] rppd_array_vb]
-} -result {1 {rppd_array_vb R1 (ohm) -4.19 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +2.00 fail}}
+    passives_summary [passives_sized sizes_vb_over2 rppd_array_vb]
+} -result {1 {rppd_array_vb R1 (ohm) -3.73 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +2.00 fail}}
 
-test passives-sizes-over09 {a vb bar 0.9 % longer than the sizing passes} -body {
-    passives_summary [passives_check -library [file join $passives_cases sizes_vb_over09.tcl] rppd_array_vb]
-} -result {0 {rppd_array_vb R1 (ohm) -3.15 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +0.90 pass}}
+test passives-sizes-over09 {a vb bar 0.88 % longer than the sizing passes} -body {
+    passives_summary [passives_sized sizes_vb_over09 rppd_array_vb]
+} -result {0 {rppd_array_vb R1 (ohm) -2.68 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +0.88 pass}}
 
-test passives-sizes-fail-last {rif 0.9 % over, then vb 1.1 % over, fails on vb} -body {
-    set summary [passives_summary [passives_check -library [file join $passives_cases sizes_vb_over11.tcl] \
-        rppd_array_rif rppd_array_vb]]
+test passives-sizes-fail-last {rif 0.9 % over, then vb 1.12 % over, fails on vb} -body {
+    set summary [passives_summary [passives_sized sizes_vb_over11 rppd_array_rif rppd_array_vb]]
     list [lindex $summary 0] {*}[lrange $summary end-2 end]
-} -result {1 {rppd_array_rif rif (ohm) +0.89 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +1.10 fail}}
+} -result {1 {rppd_array_rif rif (ohm) +0.89 pass} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +1.12 fail}}
 
-test passives-sizes-fail-first {rif 1.1 % over, then vb 0.9 % over, fails on rif} -body {
-    set summary [passives_summary [passives_check -library [file join $passives_cases sizes_rif_over11.tcl] \
-        rppd_array_rif rppd_array_vb]]
+test passives-sizes-fail-first {rif 1.1 % over, then vb 0.88 % over, fails on rif} -body {
+    set summary [passives_summary [passives_sized sizes_rif_over11 rppd_array_rif rppd_array_vb]]
     list [lindex $summary 0] {*}[lrange $summary end-2 end]
-} -result {1 {rppd_array_rif rif (ohm) +1.09 fail} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +0.90 pass}}
+} -result {1 {rppd_array_rif rif (ohm) +1.09 fail} {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +0.88 pass}}
+
+test passives-sizes-drop-over09 {a vb drop bar 0.9 % longer than the sizing passes} -body {
+    passives_summary [passives_sized sizes_vbdrop_over09 rppd_array_vbdrop]
+} -result {0 {rppd_array_vbdrop R1 (ohm) -3.11 pass} {rppd_array_vbdrop vb_rw (um) 0.00 pass} {rppd_array_vbdrop vb_r2 (um) +0.90 pass}}
+
+test passives-sizes-drop-over11 {a vb drop bar 1.1 % longer than the sizing fails} -body {
+    passives_summary [passives_sized sizes_vbdrop_over11 rppd_array_vbdrop]
+} -result {1 {rppd_array_vbdrop R1 (ohm) -3.30 pass} {rppd_array_vbdrop vb_rw (um) 0.00 pass} {rppd_array_vbdrop vb_r2 (um) +1.10 fail}}
+
+test passives-sizes-drop-under11 {a vb drop bar 1.1 % shorter than the sizing fails} -body {
+    passives_summary [passives_sized sizes_vbdrop_under11 rppd_array_vbdrop]
+} -result {1 {rppd_array_vbdrop R1 (ohm) -1.16 pass} {rppd_array_vbdrop vb_rw (um) 0.00 pass} {rppd_array_vbdrop vb_r2 (um) -1.10 fail}}
+
+test passives-sizes-drop-fail-last {vb 0.88 % over, then the drop 1.1 % over, fails on the drop} -body {
+    set summary [passives_summary [passives_sized sizes_vbdrop_over11 rppd_array_vb rppd_array_vbdrop]]
+    list [lindex $summary 0] {*}[lrange $summary end-3 end]
+} -result {1 {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +0.88 pass} {rppd_array_vbdrop vb_rw (um) 0.00 pass} {rppd_array_vbdrop vb_r2 (um) +1.10 fail}}
+
+test passives-sizes-drop-fail-first {vb 1.12 % over, then the drop 0.9 % over, fails on vb} -body {
+    set summary [passives_summary [passives_sized sizes_vbdrop_over09 rppd_array_vb rppd_array_vbdrop]]
+    list [lindex $summary 0] {*}[lrange $summary end-3 end]
+} -result {1 {rppd_array_vb vb_rw (um) 0.00 pass} {rppd_array_vb vb_rl (um) +1.12 fail} {rppd_array_vbdrop vb_rw (um) 0.00 pass} {rppd_array_vbdrop vb_r2 (um) +0.90 pass}}
+
+test passives-sizes-no-r2 {sizes without vb_r2 cannot run} -body {
+    set summary [passives_summary [passives_check -sizes [file join $passives_cases sizes_no_r2.tcl] rppd_array_vbdrop]]
+    list [lindex $summary 0] [lindex $summary end]
+} -result [list 2 "sizes: [file join $passives_cases sizes_no_r2.tcl] has no sizes::vb_r2"]
+
+test passives-sizes-no-r2-unused {sizes without vb_r2 still check the feed bar, which does not carry it} -body {
+    lindex [passives_summary [passives_check -sizes [file join $passives_cases sizes_no_r2.tcl] rppd_array_vb]] 0
+} -result 0
 
 test passives-sizes-garbled {a size that is no number cannot run} -body {
-    set summary [passives_summary [passives_check -sizes [file join $passives_cases sizes_garbled.tcl] cmim_array_dc]]
+    set summary [passives_summary [passives_check -sizes [file join $passives_cases sizes_garbled.tcl] rppd_array_rif]]
     list [lindex $summary 0] [lindex $summary end]
 } -result [list 2 "sizes: [file join $passives_cases sizes_garbled.tcl]: sizes::rif is '2O000', not a positive number"]
 

@@ -1,5 +1,5 @@
 set record_scratch [scratch record_test]
-set record_files {sizing.test lo.test lo_spread.test scratch.test}
+set record_files {sizing.test lo.test lo_spread.test sizing_forms.test scratch.test}
 
 # the tests that read the sizing record, by file
 set record_readers {
@@ -8,6 +8,7 @@ set record_readers {
     lo.test {lo-ideal-skew lo-ideal-aligned lo-ideal-duty lo-ideal-opening lo-ideal-chain lo-real-duty-agree}
     lo_spread.test {lo-spread-sampled-one lo-spread-sampled-none lo-spread-sampled-word lo-spread-sampled-failed
         lo-spread-sensitivity-driving lo-spread-sensitivity-off lo-spread-compare-ngspice}
+    sizing_forms.test {forms-record-hand forms-record-stress-hand forms-record-chosen}
     scratch.test {}
 }
 
@@ -69,7 +70,7 @@ proc record_run {copy bin} {
     set status 0
     if {[catch {
         exec env PATH=$bin:$::env(PATH) "TCLTEST_OPTIONS=-verbose {body pass error}" \
-            sh -c {cd "$0" && exec tclsh tests/run.tcl sizing lo lo_spread scratch} $copy 2>@1
+            sh -c {cd "$0" && exec tclsh tests/run.tcl sizing lo lo_spread sizing_forms scratch} $copy 2>@1
     } output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }

@@ -137,3 +137,35 @@ test forms-core {the form replaces the network and keeps the step's passives} -b
 test forms-core-unknown {an unknown form fails} -body {
     sizing::form_core {} {} tapped 10u 0.7
 } -returnCodes error -result {unknown vb form tapped}
+
+# the committed record's forms step
+proc forms_recorded {} {
+    once forms_recorded {
+        set records [sizing::read_records [file join $::root sizing results.txt]]
+        set derived [sizing::derive $records]
+        set pick [sizing::chosen_lo [sizing::derive_lo $derived $records]]
+        sizing::derive_forms $derived $records $pick
+    }
+}
+
+test forms-record-hand {every hand vb of the record lies within 25 mV of the simulated vb} -body {
+    set outside {}
+    dict for {form corners} [dict get [forms_recorded] hand] {
+        dict for {corner supplies} $corners {
+            dict for {supply row} $supplies {
+                if {![dict get $row holds]} {lappend outside "$form $corner $supply [dict get $row difference_v]"}
+            }
+        }
+    }
+    list [dict size [dict get [forms_recorded] hand]] $outside
+} -result {5 {}}
+
+test forms-record-stress-hand {the gate stress by hand lies within 50 mV of its run} -body {
+    dict get [forms_recorded] stress_check holds
+} -result 1
+
+test forms-record-chosen {the chosen form holds the stress set, the off margin and the start bounds} -body {
+    set forms [forms_recorded]
+    set chosen [dict get $forms chosen]
+    list [expr {$chosen in [dict get $forms holding]}] [sizing::form_holds [dict get $forms at rows $chosen]]
+} -result {1 1}

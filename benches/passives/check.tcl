@@ -27,11 +27,12 @@ namespace eval passives {
 
     # sizes of mixer/sizes.tcl that each block-size cell carries
     variable sized {
-        rppd_array_rb  {rb resistance}
-        rppd_array_rif {rif resistance}
-        rppd_array_vb  {vb_rw width vb_rl length}
-        cmim_array_cc  {cc capacitance}
-        cmim_array_dc  {cdc capacitance}
+        rppd_array_rb     {rb resistance}
+        rppd_array_rif    {rif resistance}
+        rppd_array_vb     {vb_rw width vb_rl length}
+        rppd_array_vbdrop {vb_rw width vb_r2 length}
+        cmim_array_cc     {cc capacitance}
+        cmim_array_dc     {cdc capacitance}
     }
     variable units {resistance ohm capacitance fF width um length um}
 
@@ -84,11 +85,15 @@ proc passives::load_library {path} {
     return $library
 }
 
-proc passives::load_sizes {path} {
+# only the sizes of the cells checked are read, so that a run on some cells
+# does not ask the sizes file for the others
+proc passives::load_sizes {path cells} {
     variable sized
     set names {}
-    dict for {cell quantities} $sized {
-        foreach {name -} $quantities {lappend names $name}
+    foreach cell $cells {
+        foreach {name -} [dict get $sized $cell] {
+            if {$name ni $names} {lappend names $name}
+        }
     }
     set child [interp create]
     try {
@@ -438,7 +443,7 @@ A bar of length l and width w (in um) is expected at $sheet l / w + 2 x $head / 
 
 ## Block sizes
 
-The block-size cells must hold the sizes of `mixer/sizes.tcl` within $size_limit %. Resistances and capacitances are taken from the kit's model formulas, $sheet l / (w + $width_offset) + 2 x $head / w ohm for a bar and $area_cap s^2 + $edge_cap x 4 s fF for a unit. The vb bar is compared by its width and length.
+The block-size cells must hold the sizes of `mixer/sizes.tcl` within $size_limit %. Resistances and capacitances are taken from the kit's model formulas, $sheet l / (w + $width_offset) + 2 x $head / w ohm for a bar and $area_cap s^2 + $edge_cap x 4 s fF for a unit. The vb feed and drop bars are compared by their width and length.
 
 [passives::markdown $passives::size_header $sizes]
 
@@ -590,7 +595,7 @@ proc passives::main {arguments} {
             lappend problems "$cell: not in [dict get $options -library], so its sizes are not checked"
         }
     }
-    if {[llength $sized_cells] && [catch {passives::load_sizes [dict get $options -sizes]} sizes]} {
+    if {[llength $sized_cells] && [catch {passives::load_sizes [dict get $options -sizes] $sized_cells} sizes]} {
         lappend problems "sizes: $sizes"
         set sized_cells {}
     }

@@ -1,10 +1,11 @@
 # deliberate test bug: rif is no number
 namespace eval sizes {
-    variable cc 242
-    variable rb 11570
-    variable cdc 5000
+    variable cc 121.1
+    variable rb 23120
+    variable cdc 1500
     variable rif 2O000
-    variable cvb 1000
+    variable cvb 250
     variable vb_rw 0.5
-    variable vb_rl 200
+    variable vb_rl 12.5
+    variable vb_r2 60
 }

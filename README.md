@@ -40,7 +40,8 @@ Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CEL
 | rppd_array | `shelf::rppd_array` with its defaults | four 5.3 kohm bars |
 | rppd_array_rb | `count 4 w 0.5 l 45.25 dummies 1` | four gate bias resistors of 23.12 kohm |
 | rppd_array_rif | `count 4 w 0.5 l 39.11 dummies 1` | four IF bias resistors of 20 kohm |
-| rppd_array_vb | `count 1 w 0.5 l 100 dummies 1` | the VB feed, 0.5 by 100 um |
+| rppd_array_vb | `count 1 w 0.5 l 12.5 dummies 1` | the VB feed, 0.5 by 12.5 um |
+| rppd_array_vbdrop | `count 1 w 0.5 l 60 dummies 1` | the VB drop of the threshold falling form, 0.5 by 60 um |
 | cmim_array | `shelf::cmim_array` with its defaults | two caps of two 5 um units |
 | cmim_array_cc | `unit 4.44 units 4 groups 4 rows 2 track 1 space 2.5` | four LO coupling caps of 121 fF |
 | cmim_array_dc | `unit 15.76 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 1.5 pF |

@@ -11,7 +11,8 @@ A bar of length l and width w (in um) is expected at 260 l / w + 2 x 35 / w ohm,
 | rppd_array | R1 (ohm) | 5248.15 | 5340.00 | -1.72 | pass |
 | rppd_array_rb | R1 (ohm) | 23148.54 | 23670.00 | -2.20 | pass |
 | rppd_array_rif | R1 (ohm) | 20030.57 | 20477.20 | -2.18 | pass |
-| rppd_array_vb | R1 (ohm) | 50951.28 | 52140.00 | -2.28 | pass |
+| rppd_array_vb | R1 (ohm) | 6517.68 | 6640.00 | -1.84 | pass |
+| rppd_array_vbdrop | R1 (ohm) | 30638.78 | 31340.00 | -2.24 | pass |
 | rppd_array_min | R1 (ohm) | 423.93 | 400.00 | +5.98 | pass |
 | cmim_array | C1 (fF) | 78.91 | 75.00 | +5.21 | pass |
 | cmim_array_cc | C1 (fF) | 124.72 | 118.28 | +5.44 | pass |
@@ -20,14 +21,16 @@ A bar of length l and width w (in um) is expected at 260 l / w + 2 x 35 / w ohm,
 
 ## Block sizes
 
-The block-size cells must hold the sizes of `mixer/sizes.tcl` within 1 %. Resistances and capacitances are taken from the kit's model formulas, 260 l / (w + 0.012) + 2 x 35 / w ohm for a bar and 1.5 s^2 + 0.04 x 4 s fF for a unit. The vb bar is compared by its width and length.
+The block-size cells must hold the sizes of `mixer/sizes.tcl` within 1 %. Resistances and capacitances are taken from the kit's model formulas, 260 l / (w + 0.012) + 2 x 35 / w ohm for a bar and 1.5 s^2 + 0.04 x 4 s fF for a unit. The vb feed and drop bars are compared by their width and length.
 
 | Cell | Quantity | Sizing | Cell | Deviation (%) | Result |
 |---|---|---|---|---|---|
 | rppd_array_rb | rb (ohm) | 23120 | 23118.52 | -0.01 | pass |
 | rppd_array_rif | rif (ohm) | 20000 | 20000.55 | 0.00 | pass |
 | rppd_array_vb | vb_rw (um) | 0.5 | 0.50 | 0.00 | pass |
-| rppd_array_vb | vb_rl (um) | 100 | 100.00 | 0.00 | pass |
+| rppd_array_vb | vb_rl (um) | 12.5 | 12.50 | 0.00 | pass |
+| rppd_array_vbdrop | vb_rw (um) | 0.5 | 0.50 | 0.00 | pass |
+| rppd_array_vbdrop | vb_r2 (um) | 60 | 60.00 | 0.00 | pass |
 | cmim_array_cc | cc (fF) | 121.1 | 121.12 | +0.02 | pass |
 | cmim_array_dc | cdc (fF) | 1500 | 1500.35 | +0.02 | pass |
 

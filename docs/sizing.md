@@ -1,8 +1,8 @@
 # Sizing of the mixer switches, their gate drive, the LO path, the DC block and the VB network
 
-The chosen point (w10u_k0.7_replica) has switches of 20 um, each two units of 10 um in 8 fingers at 0.13 um, coupling caps of 121 fF for a coupling ratio k of 0.7, gate bias resistors of 23.1 kohm, and VB from the replica network, which gives 0.808 to 1.014 V over the corners. Its LO path is the candidate nand_medium of the section on the LO path, whose pulse gates rest low. The DC-block caps are 1.5 pF and the VB network is mos s2 0.25p of the section on VB at LO start. No combination of switch point and LO path holds every limit with its margin, and this is the best one found. Its least margin is on iip3_dbm (-0.78 of the margin it must keep).
+The chosen point (w10u_k0.7_replica) has switches of 20 um, each two units of 10 um in 8 fingers at 0.13 um, coupling caps of 121 fF for a coupling ratio k of 0.7, gate bias resistors of 23.1 kohm, and VB from the replica network, which gives 0.808 to 1.014 V over the corners. Its LO path is the candidate nand_medium of the section on the LO path, whose pulse gates rest low. The DC-block caps are 1.5 pF and the VB network is mos s2 0.25p of the section on VB at LO start, with its feed and diode replaced by the threshold_falling form of the section on VB forms. No combination of switch point and LO path holds every limit with its margin, and this is the best one found. Its least margin is on iip3_dbm (-0.78 of the margin it must keep).
 
-The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose w20u_k0.7_replica, on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `make sizing` runs every step: the sweep, the LO path step, the checks of the chosen combination, and the DC-block and VB network steps at the chosen point, and `--lo`, `--checks` or `--network` runs a step again on the recorded sweep. Each records every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
+The switch figures are from the schematic study core (benches/study/study_core.spice, four switch_quad cells with ideal coupling, bias and dc-block passives) with ideal 25% LO pulses of 25 ps edges, through the gain bench (benches/gain.sp), the two-tone bench (benches/iip3.sp) and the gate-stress bench (sizing/stress.sp). With ideal pulses the sweep would choose w20u_k0.7_replica, on an LO current estimated as 2.1 times the gate load. The LO path figures are from the same core driven by the LO path of each candidate (sizing/lo.sp, and the gain and two-tone benches with the LO path in place of the ideal pulses), and they replace that estimate. The command `make sizing` runs every step: the sweep, the LO path step, the checks of the chosen combination, the DC-block and VB network steps at the chosen point and the VB form step, and `--lo`, `--checks`, `--network` or `--forms` runs a step again on the recorded sweep. Each records every run's figures in sizing/results.txt, and `tclsh sizing/size_iq_mixer.tcl --from sizing/results.txt` wrote this report and mixer/sizes.tcl and mixer/sizes.spice from that record.
 
 Every ngspice run of the study goes through the run pool of benches/study/bench.tcl, which sets a breakpoint (`stop after`) just before the run's transient, so that the run stops after 4 times the transient's span over its largest step, plus 10000, accepted time points. A run at a fixed step takes about its span over its step, and a few more points after each source breakpoint, so the VB start run, with eight pulse and step sources at 50 steps a period, takes about 2.2 times its span over its step (test start-bound-room). A run that reaches the bound has a collapsing step, and the pool fails it and names its deck by the title line. ngspice accepts the itl5 option of SPICE, a limit on the iterations of a whole transient, but a run with itl5 at 50 went on to its 10008 points (test pool-itl5-unused), so the count of accepted points stands in for it. Each attempt at a point takes at most itl4 Newton iterations, and a failed attempt cuts the step until ngspice ends the run below its smallest step. Operating points and the single-frequency AC runs are bounded by ngspice's own counts, itl1 iterations with its gmin and source steps. The record was made before the pool set the bound.
 
@@ -464,6 +464,293 @@ Of the two rest states, the one chosen has a VB network that holds both bounds o
 
 The pulse gates rest low, because its network takes 1569 um2 against 3405 um2 for a high rest. The core's sizes carry the low rest's network, mos s2 0.25p, and the DC-block cap of the DC-block section.
 
+## VB forms over the supply range
+
+The replica's VB follows the switch threshold and rises with the supply, so it is highest at ss at 1.32 V, where the gate stress binds, and low at ss_hot at 1.08 V, where IIP3 through the LO path binds. Five forms are compared at the chosen switch point (w10u_k0.7), each with the network step's DC-block cap and MOS decoupling cap and with the pulse gates resting low. The replica is the network step's choice. The falling replica takes VB below its diode through an rppd drop that carries a mirrored copy of the diode current, so VB falls as the feed current rises with VDD (form 4 of vb_network). The threshold form runs a long, narrow diode near its zero-temperature-coefficient current density, so its VB holds up at hot. The threshold falling form combines the two, and the threshold steep form is the same with a shorter diode and a longer drop, so that VB falls faster with VDD. Every figure of this section was recorded by `tclsh sizing/size_iq_mixer.tcl --forms` on the recorded sweep.
+
+| Form | vb_network form | Parts, rppd 0.5 um wide, W/L of the devices |
+|---|---|---|
+| replica | 1 | feed 100 um, diode 200/0.13 um in 40 |
+| falling | 4 | feed 50 um, diode 20/0.13 um in 4, drop 100 um, mirror 20/0.13 um in 4 |
+| threshold | 1 | feed 100 um, diode 2/8 um in 1 |
+| threshold_falling | 4 | feed 12.5 um, diode 1/1 um in 1, drop 60 um, mirror 1.7/1 um in 1 |
+| threshold_steep | 4 | feed 12.5 um, diode 1/0.7 um in 1, drop 70 um, mirror 1.4/0.7 um in 1 |
+
+| VB (V) | Supply (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs | Feed current, largest (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| replica | 1.08 | 0.913 | 1.014 | 0.881 | 0.923 | 0.786 | 0.939 | 0.890 | 6.3 |
+| replica | 1.2 | 0.928 | 1.036 | 0.897 | 0.937 | 0.799 | 0.956 | 0.904 | 8.6 |
+| replica | 1.32 | 0.939 | 1.048 | 0.908 | 0.947 | 0.808 | 0.968 | 0.914 | 10.9 |
+| falling | 1.08 | 0.883 | 1.022 | 0.847 | 0.888 | 0.718 | 0.922 | 0.848 | 8.8 |
+| falling | 1.2 | 0.840 | 0.984 | 0.808 | 0.841 | 0.687 | 0.878 | 0.806 | 13.1 |
+| falling | 1.32 | 0.797 | 0.929 | 0.769 | 0.795 | 0.664 | 0.832 | 0.765 | 17.5 |
+| threshold | 1.08 | 1.024 | 1.042 | 1.025 | 1.018 | 1.008 | 1.031 | 1.017 | 1.5 |
+| threshold | 1.2 | 1.092 | 1.107 | 1.101 | 1.078 | 1.082 | 1.101 | 1.083 | 2.7 |
+| threshold | 1.32 | 1.150 | 1.160 | 1.168 | 1.128 | 1.148 | 1.160 | 1.139 | 4.2 |
+| threshold_falling | 1.08 | 0.905 | 0.996 | 0.907 | 0.878 | 0.813 | 0.937 | 0.872 | 11.6 |
+| threshold_falling | 1.2 | 0.830 | 0.927 | 0.859 | 0.781 | 0.776 | 0.872 | 0.791 | 19.1 |
+| threshold_falling | 1.32 | 0.752 | 0.808 | 0.799 | 0.712 | 0.753 | 0.780 | 0.732 | 29.3 |
+| threshold_steep | 1.08 | 0.898 | 1.003 | 0.896 | 0.871 | 0.786 | 0.934 | 0.860 | 12.3 |
+| threshold_steep | 1.2 | 0.808 | 0.925 | 0.832 | 0.760 | 0.744 | 0.854 | 0.766 | 20.2 |
+| threshold_steep | 1.32 | 0.728 | 0.793 | 0.766 | 0.695 | 0.723 | 0.754 | 0.709 | 29.9 |
+
+The hand figure of VB takes the diode's I-V from the kit's model at the corner (one device, drain on gate, source at VCM) and each rppd's resistance at the corner, and solves the network for the diode's operating current (sizing/vb_hand.tcl). It must lie within 25 mV of the operating point of the whole network.
+
+| Form | Corner | Supply (V) | Hand (V) | Simulated (V) | Difference (mV) | Within 25 mV |
+|---|---|---|---|---|---|---|
+| replica | ss_cold | 1.08 | 1.014 | 1.014 | +0.0 | yes |
+| replica | ss_cold | 1.32 | 1.048 | 1.048 | +0.0 | yes |
+| replica | ss_hot | 1.08 | 0.881 | 0.881 | +0.0 | yes |
+| replica | ss_hot | 1.32 | 0.908 | 0.908 | +0.0 | yes |
+| falling | ss_cold | 1.08 | 1.022 | 1.022 | +0.0 | yes |
+| falling | ss_cold | 1.32 | 0.929 | 0.929 | +0.0 | yes |
+| falling | ss_hot | 1.08 | 0.847 | 0.847 | +0.0 | yes |
+| falling | ss_hot | 1.32 | 0.769 | 0.769 | +0.0 | yes |
+| threshold | ss_cold | 1.08 | 1.042 | 1.042 | +0.0 | yes |
+| threshold | ss_cold | 1.32 | 1.160 | 1.160 | -0.0 | yes |
+| threshold | ss_hot | 1.08 | 1.025 | 1.025 | -0.0 | yes |
+| threshold | ss_hot | 1.32 | 1.168 | 1.168 | -0.0 | yes |
+| threshold_falling | ss_cold | 1.08 | 0.996 | 0.996 | +0.0 | yes |
+| threshold_falling | ss_cold | 1.32 | 0.808 | 0.808 | -0.0 | yes |
+| threshold_falling | ss_hot | 1.08 | 0.907 | 0.907 | -0.0 | yes |
+| threshold_falling | ss_hot | 1.32 | 0.799 | 0.799 | +0.1 | yes |
+| threshold_steep | ss_cold | 1.08 | 1.003 | 1.003 | +0.0 | yes |
+| threshold_steep | ss_cold | 1.32 | 0.794 | 0.793 | +0.1 | yes |
+| threshold_steep | ss_hot | 1.08 | 0.896 | 0.896 | -0.0 | yes |
+| threshold_steep | ss_hot | 1.32 | 0.766 | 0.766 | +0.3 | yes |
+
+The slopes of VB over the supply (1.08 to 1.32 V) and over temperature (ss_cold to ss_hot) follow, each cell the hand figure and then the simulated one.
+
+| Form | dVB/dVDD ss_cold (V/V) | dVB/dVDD ss_hot (V/V) | dVB/dT at 1.08 V (mV/K) | dVB/dT at 1.32 V (mV/K) |
+|---|---|---|---|---|
+| replica | 0.142, 0.142 | 0.113, 0.113 | -0.81, -0.81 | -0.85, -0.85 |
+| falling | -0.386, -0.386 | -0.326, -0.326 | -1.06, -1.06 | -0.97, -0.97 |
+| threshold | 0.492, 0.492 | 0.595, 0.595 | -0.10, -0.10 | 0.05, 0.05 |
+| threshold_falling | -0.784, -0.784 | -0.451, -0.451 | -0.54, -0.54 | -0.05, -0.05 |
+| threshold_steep | -0.874, -0.874 | -0.542, -0.543 | -0.65, -0.65 | -0.17, -0.17 |
+
+### Stress set
+
+The stress set is the largest gate-to-channel voltage of the gate-stress bench with the +2.68 dBm tone over a whole beat, steady and from LO start at the low rest, at ff_cold, ff_hot, ss_cold and ss_hot, each with the supply at 1.32 V and the MIM caps at 1.10 times nominal (cap_wcs). These runs stand beside the locked corners. The off margin is the threshold at ff_hot less the off-state VGS, VB - 0.25 k VDD - VCM, and the start bounds are those of the section on VB at LO start (lowest VB at least VCM + 0.1 V and back within 10 mV in 500 ns at ss_cold, ff_cold, ff_hot). The limit is 1.65 V and the study keeps 0.05 V.
+
+| Form | ff_cold steady | ff_cold start | ff_hot steady | ff_hot start | ss_cold steady | ss_cold start | ss_hot steady | ss_hot start | Largest (V) | Off margin (V) | Start bounds | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| replica | 1.481 | 1.602 | 1.367 | 1.505 | 1.601 | 1.724 | 1.487 | 1.628 | 1.724 | 0.441 | hold | no |
+| falling | 1.368 | 1.525 | 1.253 | 1.419 | 1.515 | 1.665 | 1.377 | 1.543 | 1.665 | 0.585 | fail | no |
+| threshold | 1.582 | 1.673 | 1.562 | 1.660 | 1.669 | 1.770 | 1.650 | 1.753 | 1.770 | 0.101 | hold | no |
+| threshold_falling | 1.296 | 1.471 | 1.327 | 1.475 | 1.401 | 1.588 | 1.402 | 1.563 | 1.588 | 0.496 | hold | yes |
+| threshold_steep | 1.282 | 1.458 | 1.303 | 1.457 | 1.390 | 1.577 | 1.373 | 1.541 | 1.577 | 0.526 | fail | no |
+
+| Form | Corner | Lowest VB (V) | Highest VB (V) | Recovery (ns) | Feed current (uA) |
+|---|---|---|---|---|---|
+| replica | ss_cold | 1.014 | 1.071 | 27.9 | 1.19 |
+| replica | ff_cold | 0.947 | 0.984 | 10.8 | 8.21 |
+| replica | ff_hot | 0.808 | 0.852 | 12.5 | 10.94 |
+| falling | ss_cold | 1.022 | 1.136 | 118.8 | 1.06 |
+| falling | ff_cold | 0.795 | 0.915 | 60.8 | 13.40 |
+| falling | ff_hot | 0.664 | 0.783 | 46.7 | 17.52 |
+| threshold | ss_cold | 1.042 | 1.142 | 83.3 | 0.69 |
+| threshold | ff_cold | 1.128 | 1.230 | 52.1 | 4.22 |
+| threshold | ff_hot | 1.147 | 1.260 | 72.1 | 3.70 |
+| threshold_falling | ss_cold | 0.996 | 1.106 | 76.3 | 2.91 |
+| threshold_falling | ff_cold | 0.712 | 0.816 | 28.8 | 29.28 |
+| threshold_falling | ff_hot | 0.753 | 0.861 | 32.9 | 27.00 |
+| threshold_steep | ss_cold | 1.003 | 1.115 | 87.5 | 2.54 |
+| threshold_steep | ff_cold | 0.695 | 0.800 | 28.8 | 29.87 |
+| threshold_steep | ff_hot | 0.723 | 0.829 | 31.3 | 28.66 |
+
+By hand, the replica form's steady figure at ss_cold is VB (1.048 V) plus 0.75 k VDD with k = 0.735 of the larger MIM, a gate peak of 1.776 V, less the channel's lowest level. The channel swings by the tone's share that reaches half the mixer's differential input impedance (1009.7 ohm at -46.7 degrees, the DC-block section at 1.5 pF and tt) behind 50 ohm and the DC block, 0.539 V, less a cubic compression by the run's own IIP3 at that corner (10.32 dBm), which leaves 0.446 V (sizing/vb_hand.tcl, stress_hand). The hand figure is 1.622 V against 1.601 V simulated, +20.7 mV, within the 50 mV of the cross-check. Without the compression the hand figure reads about 0.1 V high, because the tone compresses the channel's swing.
+
+With ideal 25% pulses at w10u_k0.7, gain and IIP3 read as follows, IIP3 also with the MIM caps at 0.90 times nominal (cap_bcs) at ss_cold and ss_hot.
+
+| Form | Gain, worst (dB) | IIP3 tt (dBm) | IIP3 ss_cold (dBm) | IIP3 ss_hot (dBm) | IIP3 ss_cold, smaller MIM (dBm) | IIP3 ss_hot, smaller MIM (dBm) |
+|---|---|---|---|---|---|---|
+| replica | -0.99 | 11.59 | 10.32 | 8.54 | 9.73 | 7.97 |
+| falling | -1.03 | 9.85 | 10.69 | 7.81 | 9.92 | 7.09 |
+| threshold | -0.90 | 12.77 | 11.05 | 11.41 | 10.36 | 10.98 |
+| threshold_falling | -0.97 | 9.52 | 10.04 | 9.45 | 9.30 | 8.81 |
+| threshold_steep | -0.98 | 8.89 | 10.23 | 9.21 | 9.48 | 8.55 |
+
+### Switch points with the threshold_falling form
+
+The sweep's gain, IIP3 and stress benches ran again with the threshold_falling form at the switch points below, with ideal pulses, the stress set in place of the sweep's ff_cold and ff_hot runs and IIP3 with the smaller MIM as well. The start bounds were run at w10u_k0.7 only. The LO estimate is the sweep's.
+
+| Point | Gain, worst (dB) | IIP3, worst (dBm) | Stress set, largest (V) | Off margin (V) | LO estimate (mA) | Least margin |
+|---|---|---|---|---|---|---|
+| w5u_k0.6 | -1.30 | 3.23 | 1.458 | 0.463 | 0.42 | 0.08 (iip3_dbm) |
+| w5u_k0.7 | -1.14 | 5.97 | 1.593 | 0.496 | 0.50 | 0.99 (iip3_dbm) |
+| w5u_k0.8 | -1.03 | 8.35 | 1.727 | 0.529 | 0.58 | -1.54 (vgs_max_v) |
+| w10u_k0.6 | -1.07 | 6.05 | 1.452 | 0.463 | 0.84 | 1.02 (iip3_dbm) |
+| w10u_k0.7 | -0.97 | 8.81 | 1.588 | 0.496 | 0.99 | 1.25 (vgs_max_v) |
+| w10u_k0.8 | -0.89 | 11.02 | 1.719 | 0.529 | 1.15 | -1.37 (vgs_max_v) |
+| w20u_k0.6 | -1.11 | 8.76 | 1.440 | 0.455 | 1.68 | 1.92 (iip3_dbm) |
+| w20u_k0.7 | -1.02 | 11.04 | 1.570 | 0.488 | 1.97 | 1.60 (vgs_max_v) |
+| w20u_k0.8 | -0.95 | 12.76 | 1.694 | 0.521 | 2.29 | -0.87 (vgs_max_v) |
+
+The best of these on the sweep's rule is w20u_k0.6.
+
+### Gate levels through the LO path
+
+Each switch gate's high and low level through the LO path (nand_medium, sizing/lo.sp without RF) at every corner and supply, with the lowest of the four gate peaks as the gate high, the lowest gate level as its low and the lowest pulse peak. The supply current is the whole VDD current of the run, the LO path with the VB network's feed. Gain and IIP3 through the LO path stand beside the rows where they were run, at each corner's own supply with nominal MIM.
+
+| Form | Point | Corner | Supply (V) | VB (V) | Gate high (V) | Gate low (V) | Pulse peak (V) | Supply current (mA) | Gain (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| replica | w10u_k0.7 | tt | 1.08 | 0.913 | 1.486 | 0.665 | 1.090 | 2.094 |  |  |
+| replica | w10u_k0.7 | tt | 1.2 | 0.928 | 1.575 | 0.662 | 1.244 | 2.424 | -0.95 | 10.41 |
+| replica | w10u_k0.7 | tt | 1.32 | 0.939 | 1.646 | 0.655 | 1.369 | 2.714 |  |  |
+| replica | w10u_k0.7 | ss_cold | 1.08 | 1.014 | 1.458 | 0.763 | 0.867 | 1.844 | -1.08 | 4.19 |
+| replica | w10u_k0.7 | ss_cold | 1.2 | 1.036 | 1.682 | 0.752 | 1.246 | 2.352 |  |  |
+| replica | w10u_k0.7 | ss_cold | 1.32 | 1.048 | 1.761 | 0.749 | 1.382 | 2.655 |  |  |
+| replica | w10u_k0.7 | ss_hot | 1.08 | 0.881 | 1.322 | 0.648 | 0.832 | 1.789 | -1.31 | 1.21 |
+| replica | w10u_k0.7 | ss_hot | 1.2 | 0.897 | 1.530 | 0.627 | 1.190 | 2.269 |  |  |
+| replica | w10u_k0.7 | ss_hot | 1.32 | 0.908 | 1.621 | 0.617 | 1.349 | 2.592 |  |  |
+| replica | w10u_k0.7 | ff_cold | 1.08 | 0.923 | 1.509 | 0.692 | 1.125 | 2.218 |  |  |
+| replica | w10u_k0.7 | ff_cold | 1.2 | 0.937 | 1.582 | 0.688 | 1.251 | 2.530 |  |  |
+| replica | w10u_k0.7 | ff_cold | 1.32 | 0.947 | 1.651 | 0.679 | 1.373 | 2.812 |  |  |
+| replica | w10u_k0.7 | ff_hot | 1.08 | 0.786 | 1.373 | 0.562 | 1.097 | 2.191 |  |  |
+| replica | w10u_k0.7 | ff_hot | 1.2 | 0.799 | 1.450 | 0.552 | 1.231 | 2.515 |  |  |
+| replica | w10u_k0.7 | ff_hot | 1.32 | 0.808 | 1.520 | 0.541 | 1.357 | 2.821 |  |  |
+| replica | w10u_k0.7 | sf | 1.08 | 0.939 | 1.508 | 0.706 | 1.055 | 2.013 |  |  |
+| replica | w10u_k0.7 | sf | 1.2 | 0.956 | 1.618 | 0.700 | 1.246 | 2.395 |  |  |
+| replica | w10u_k0.7 | sf | 1.32 | 0.968 | 1.688 | 0.691 | 1.373 | 2.700 |  |  |
+| replica | w10u_k0.7 | fs | 1.08 | 0.890 | 1.452 | 0.631 | 1.097 | 2.134 |  |  |
+| replica | w10u_k0.7 | fs | 1.2 | 0.904 | 1.539 | 0.630 | 1.241 | 2.445 |  |  |
+| replica | w10u_k0.7 | fs | 1.32 | 0.914 | 1.613 | 0.624 | 1.366 | 2.726 |  |  |
+| falling | w10u_k0.7 | tt | 1.08 | 0.883 | 1.462 | 0.635 | 1.091 | 2.091 |  |  |
+| falling | w10u_k0.7 | tt | 1.2 | 0.840 | 1.501 | 0.571 | 1.245 | 2.414 |  |  |
+| falling | w10u_k0.7 | tt | 1.32 | 0.797 | 1.525 | 0.507 | 1.370 | 2.696 |  |  |
+| falling | w10u_k0.7 | ss_cold | 1.08 | 1.022 | 1.461 | 0.768 | 0.866 | 1.844 |  |  |
+| falling | w10u_k0.7 | ss_cold | 1.2 | 0.984 | 1.642 | 0.701 | 1.247 | 2.347 |  |  |
+| falling | w10u_k0.7 | ss_cold | 1.32 | 0.929 | 1.661 | 0.627 | 1.383 | 2.640 |  |  |
+| falling | w10u_k0.7 | ss_hot | 1.08 | 0.847 | 1.286 | 0.606 | 0.838 | 1.788 |  |  |
+| falling | w10u_k0.7 | ss_hot | 1.2 | 0.808 | 1.454 | 0.534 | 1.193 | 2.261 |  |  |
+| falling | w10u_k0.7 | ss_hot | 1.32 | 0.769 | 1.501 | 0.472 | 1.351 | 2.577 |  |  |
+| falling | w10u_k0.7 | ff_cold | 1.08 | 0.888 | 1.480 | 0.655 | 1.125 | 2.214 |  |  |
+| falling | w10u_k0.7 | ff_cold | 1.2 | 0.841 | 1.498 | 0.586 | 1.252 | 2.517 |  |  |
+| falling | w10u_k0.7 | ff_cold | 1.32 | 0.795 | 1.517 | 0.520 | 1.373 | 2.791 |  |  |
+| falling | w10u_k0.7 | ff_hot | 1.08 | 0.718 | 1.312 | 0.489 | 1.098 | 2.184 |  |  |
+| falling | w10u_k0.7 | ff_hot | 1.2 | 0.687 | 1.351 | 0.434 | 1.232 | 2.502 |  |  |
+| falling | w10u_k0.7 | ff_hot | 1.32 | 0.664 | 1.393 | 0.388 | 1.357 | 2.804 |  |  |
+| falling | w10u_k0.7 | sf | 1.08 | 0.922 | 1.490 | 0.685 | 1.056 | 2.011 |  |  |
+| falling | w10u_k0.7 | sf | 1.2 | 0.878 | 1.549 | 0.617 | 1.246 | 2.385 |  |  |
+| falling | w10u_k0.7 | sf | 1.32 | 0.832 | 1.570 | 0.549 | 1.373 | 2.682 |  |  |
+| falling | w10u_k0.7 | fs | 1.08 | 0.848 | 1.422 | 0.592 | 1.098 | 2.130 |  |  |
+| falling | w10u_k0.7 | fs | 1.2 | 0.806 | 1.459 | 0.531 | 1.242 | 2.434 |  |  |
+| falling | w10u_k0.7 | fs | 1.32 | 0.765 | 1.485 | 0.471 | 1.367 | 2.707 |  |  |
+| threshold | w10u_k0.7 | tt | 1.08 | 1.024 | 1.587 | 0.786 | 1.087 | 2.107 |  |  |
+| threshold | w10u_k0.7 | tt | 1.2 | 1.092 | 1.727 | 0.841 | 1.243 | 2.447 |  |  |
+| threshold | w10u_k0.7 | tt | 1.32 | 1.150 | 1.843 | 0.885 | 1.369 | 2.746 |  |  |
+| threshold | w10u_k0.7 | ss_cold | 1.08 | 1.042 | 1.479 | 0.791 | 0.863 | 1.845 |  |  |
+| threshold | w10u_k0.7 | ss_cold | 1.2 | 1.107 | 1.751 | 0.832 | 1.245 | 2.362 |  |  |
+| threshold | w10u_k0.7 | ss_cold | 1.32 | 1.160 | 1.868 | 0.875 | 1.382 | 2.672 |  |  |
+| threshold | w10u_k0.7 | ss_hot | 1.08 | 1.025 | 1.435 | 0.798 | 0.814 | 1.795 |  |  |
+| threshold | w10u_k0.7 | ss_hot | 1.2 | 1.101 | 1.712 | 0.848 | 1.182 | 2.292 |  |  |
+| threshold | w10u_k0.7 | ss_hot | 1.32 | 1.168 | 1.859 | 0.900 | 1.346 | 2.626 |  |  |
+| threshold | w10u_k0.7 | ff_cold | 1.08 | 1.018 | 1.595 | 0.794 | 1.124 | 2.231 |  |  |
+| threshold | w10u_k0.7 | ff_cold | 1.2 | 1.078 | 1.709 | 0.838 | 1.251 | 2.551 |  |  |
+| threshold | w10u_k0.7 | ff_cold | 1.32 | 1.128 | 1.813 | 0.872 | 1.373 | 2.841 |  |  |
+| threshold | w10u_k0.7 | ff_hot | 1.08 | 1.008 | 1.572 | 0.800 | 1.094 | 2.219 |  |  |
+| threshold | w10u_k0.7 | ff_hot | 1.2 | 1.082 | 1.706 | 0.855 | 1.230 | 2.555 |  |  |
+| threshold | w10u_k0.7 | ff_hot | 1.32 | 1.148 | 1.827 | 0.903 | 1.356 | 2.871 |  |  |
+| threshold | w10u_k0.7 | sf | 1.08 | 1.031 | 1.585 | 0.803 | 1.050 | 2.022 |  |  |
+| threshold | w10u_k0.7 | sf | 1.2 | 1.101 | 1.749 | 0.856 | 1.245 | 2.414 |  |  |
+| threshold | w10u_k0.7 | sf | 1.32 | 1.160 | 1.865 | 0.901 | 1.372 | 2.729 |  |  |
+| threshold | w10u_k0.7 | fs | 1.08 | 1.017 | 1.571 | 0.773 | 1.093 | 2.149 |  |  |
+| threshold | w10u_k0.7 | fs | 1.2 | 1.083 | 1.708 | 0.828 | 1.240 | 2.470 |  |  |
+| threshold | w10u_k0.7 | fs | 1.32 | 1.139 | 1.822 | 0.870 | 1.366 | 2.761 |  |  |
+| threshold_falling | w10u_k0.7 | tt | 1.08 | 0.905 | 1.481 | 0.659 | 1.090 | 2.097 |  |  |
+| threshold_falling | w10u_k0.7 | tt | 1.2 | 0.830 | 1.492 | 0.560 | 1.245 | 2.419 | -0.96 | 8.33 |
+| threshold_falling | w10u_k0.7 | tt | 1.32 | 0.752 | 1.483 | 0.458 | 1.370 | 2.700 |  |  |
+| threshold_falling | w10u_k0.7 | ss_cold | 1.08 | 0.996 | 1.441 | 0.741 | 0.869 | 1.844 | -1.10 | 3.05 |
+| threshold_falling | w10u_k0.7 | ss_cold | 1.2 | 0.927 | 1.590 | 0.639 | 1.248 | 2.344 |  |  |
+| threshold_falling | w10u_k0.7 | ss_cold | 1.32 | 0.808 | 1.551 | 0.496 | 1.383 | 2.631 |  |  |
+| threshold_falling | w10u_k0.7 | ss_hot | 1.08 | 0.907 | 1.337 | 0.670 | 0.829 | 1.793 | -1.27 | 1.34 |
+| threshold_falling | w10u_k0.7 | ss_hot | 1.2 | 0.859 | 1.499 | 0.589 | 1.191 | 2.271 |  |  |
+| threshold_falling | w10u_k0.7 | ss_hot | 1.32 | 0.799 | 1.527 | 0.504 | 1.351 | 2.589 |  |  |
+| threshold_falling | w10u_k0.7 | ff_cold | 1.08 | 0.878 | 1.470 | 0.644 | 1.125 | 2.217 |  |  |
+| threshold_falling | w10u_k0.7 | ff_cold | 1.2 | 0.781 | 1.444 | 0.521 | 1.252 | 2.516 |  |  |
+| threshold_falling | w10u_k0.7 | ff_cold | 1.32 | 0.712 | 1.440 | 0.429 | 1.373 | 2.792 |  |  |
+| threshold_falling | w10u_k0.7 | ff_hot | 1.08 | 0.813 | 1.397 | 0.590 | 1.097 | 2.201 |  |  |
+| threshold_falling | w10u_k0.7 | ff_hot | 1.2 | 0.776 | 1.431 | 0.528 | 1.232 | 2.522 |  |  |
+| threshold_falling | w10u_k0.7 | ff_hot | 1.32 | 0.753 | 1.472 | 0.483 | 1.357 | 2.828 |  |  |
+| threshold_falling | w10u_k0.7 | sf | 1.08 | 0.937 | 1.504 | 0.702 | 1.055 | 2.015 |  |  |
+| threshold_falling | w10u_k0.7 | sf | 1.2 | 0.872 | 1.543 | 0.610 | 1.246 | 2.390 |  |  |
+| threshold_falling | w10u_k0.7 | sf | 1.32 | 0.780 | 1.522 | 0.492 | 1.373 | 2.685 |  |  |
+| threshold_falling | w10u_k0.7 | fs | 1.08 | 0.872 | 1.442 | 0.617 | 1.097 | 2.136 |  |  |
+| threshold_falling | w10u_k0.7 | fs | 1.2 | 0.791 | 1.445 | 0.515 | 1.242 | 2.439 |  |  |
+| threshold_falling | w10u_k0.7 | fs | 1.32 | 0.732 | 1.452 | 0.434 | 1.367 | 2.713 |  |  |
+| threshold_falling | w20u_k0.6 | tt | 1.08 | 0.905 | 1.358 | 0.695 | 0.995 | 2.255 |  |  |
+| threshold_falling | w20u_k0.6 | tt | 1.2 | 0.830 | 1.394 | 0.596 | 1.211 | 2.660 | -1.16 | 7.37 |
+| threshold_falling | w20u_k0.6 | tt | 1.32 | 0.752 | 1.386 | 0.494 | 1.353 | 2.984 |  |  |
+| threshold_falling | w20u_k0.6 | ss_cold | 1.08 | 0.996 | 1.306 | 0.782 | 0.724 | 1.913 | -1.47 | -1.53 |
+| threshold_falling | w20u_k0.6 | ss_cold | 1.2 | 0.927 | 1.468 | 0.682 | 1.173 | 2.550 |  |  |
+| threshold_falling | w20u_k0.6 | ss_cold | 1.32 | 0.808 | 1.449 | 0.537 | 1.356 | 2.901 |  |  |
+| threshold_falling | w20u_k0.6 | ss_hot | 1.08 | 0.907 | 1.203 | 0.702 | 0.688 | 1.853 | -1.69 | -2.52 |
+| threshold_falling | w20u_k0.6 | ss_hot | 1.2 | 0.859 | 1.363 | 0.624 | 1.085 | 2.435 |  |  |
+| threshold_falling | w20u_k0.6 | ss_hot | 1.32 | 0.799 | 1.412 | 0.539 | 1.298 | 2.830 |  |  |
+| threshold_falling | w20u_k0.6 | ff_cold | 1.08 | 0.878 | 1.374 | 0.678 | 1.088 | 2.439 |  |  |
+| threshold_falling | w20u_k0.6 | ff_cold | 1.2 | 0.781 | 1.353 | 0.555 | 1.238 | 2.787 |  |  |
+| threshold_falling | w20u_k0.6 | ff_cold | 1.32 | 0.712 | 1.346 | 0.463 | 1.363 | 3.097 |  |  |
+| threshold_falling | w20u_k0.6 | ff_hot | 1.08 | 0.813 | 1.297 | 0.619 | 1.050 | 2.405 |  |  |
+| threshold_falling | w20u_k0.6 | ff_hot | 1.2 | 0.776 | 1.336 | 0.559 | 1.210 | 2.779 |  |  |
+| threshold_falling | w20u_k0.6 | ff_hot | 1.32 | 0.753 | 1.374 | 0.517 | 1.344 | 3.123 |  |  |
+| threshold_falling | w20u_k0.6 | sf | 1.08 | 0.937 | 1.363 | 0.735 | 0.929 | 2.142 |  |  |
+| threshold_falling | w20u_k0.6 | sf | 1.2 | 0.872 | 1.439 | 0.643 | 1.210 | 2.630 |  |  |
+| threshold_falling | w20u_k0.6 | sf | 1.32 | 0.780 | 1.423 | 0.525 | 1.357 | 2.968 |  |  |
+| threshold_falling | w20u_k0.6 | fs | 1.08 | 0.872 | 1.328 | 0.656 | 1.012 | 2.303 |  |  |
+| threshold_falling | w20u_k0.6 | fs | 1.2 | 0.791 | 1.349 | 0.553 | 1.208 | 2.678 |  |  |
+| threshold_falling | w20u_k0.6 | fs | 1.32 | 0.732 | 1.357 | 0.472 | 1.348 | 2.998 |  |  |
+| threshold_steep | w10u_k0.7 | tt | 1.08 | 0.898 | 1.475 | 0.651 | 1.091 | 2.096 |  |  |
+| threshold_steep | w10u_k0.7 | tt | 1.2 | 0.808 | 1.472 | 0.537 | 1.245 | 2.416 |  |  |
+| threshold_steep | w10u_k0.7 | tt | 1.32 | 0.728 | 1.461 | 0.431 | 1.370 | 2.696 |  |  |
+| threshold_steep | w10u_k0.7 | ss_cold | 1.08 | 1.003 | 1.447 | 0.748 | 0.869 | 1.844 |  |  |
+| threshold_steep | w10u_k0.7 | ss_cold | 1.2 | 0.925 | 1.589 | 0.637 | 1.248 | 2.343 |  |  |
+| threshold_steep | w10u_k0.7 | ss_cold | 1.32 | 0.793 | 1.539 | 0.481 | 1.383 | 2.629 |  |  |
+| threshold_steep | w10u_k0.7 | ss_hot | 1.08 | 0.896 | 1.327 | 0.659 | 0.831 | 1.792 |  |  |
+| threshold_steep | w10u_k0.7 | ss_hot | 1.2 | 0.832 | 1.475 | 0.560 | 1.192 | 2.268 |  |  |
+| threshold_steep | w10u_k0.7 | ss_hot | 1.32 | 0.766 | 1.497 | 0.469 | 1.351 | 2.585 |  |  |
+| threshold_steep | w10u_k0.7 | ff_cold | 1.08 | 0.871 | 1.464 | 0.636 | 1.125 | 2.216 |  |  |
+| threshold_steep | w10u_k0.7 | ff_cold | 1.2 | 0.760 | 1.425 | 0.499 | 1.252 | 2.513 |  |  |
+| threshold_steep | w10u_k0.7 | ff_cold | 1.32 | 0.695 | 1.425 | 0.410 | 1.373 | 2.789 |  |  |
+| threshold_steep | w10u_k0.7 | ff_hot | 1.08 | 0.786 | 1.373 | 0.561 | 1.097 | 2.197 |  |  |
+| threshold_steep | w10u_k0.7 | ff_hot | 1.2 | 0.744 | 1.402 | 0.495 | 1.232 | 2.518 |  |  |
+| threshold_steep | w10u_k0.7 | ff_hot | 1.32 | 0.723 | 1.445 | 0.450 | 1.357 | 2.824 |  |  |
+| threshold_steep | w10u_k0.7 | sf | 1.08 | 0.934 | 1.501 | 0.699 | 1.055 | 2.015 |  |  |
+| threshold_steep | w10u_k0.7 | sf | 1.2 | 0.854 | 1.527 | 0.591 | 1.246 | 2.388 |  |  |
+| threshold_steep | w10u_k0.7 | sf | 1.32 | 0.754 | 1.498 | 0.464 | 1.373 | 2.681 |  |  |
+| threshold_steep | w10u_k0.7 | fs | 1.08 | 0.860 | 1.432 | 0.604 | 1.098 | 2.135 |  |  |
+| threshold_steep | w10u_k0.7 | fs | 1.2 | 0.766 | 1.422 | 0.488 | 1.242 | 2.435 |  |  |
+| threshold_steep | w10u_k0.7 | fs | 1.32 | 0.709 | 1.432 | 0.409 | 1.367 | 2.710 |  |  |
+
+| Form | Point | Gain, worst (dB) | IIP3 tt (dBm) | IIP3 ss_cold (dBm) | IIP3 ss_hot (dBm) | IIP3 ss_cold, smaller MIM (dBm) | IIP3 ss_hot, smaller MIM (dBm) |
+|---|---|---|---|---|---|---|---|
+| replica | w10u_k0.7 | -1.31 | 10.41 | 4.19 | 1.21 | 3.95 | 0.91 |
+| threshold_falling | w10u_k0.7 | -1.27 | 8.33 | 3.05 | 1.34 | 2.85 | 1.22 |
+| threshold_falling | w20u_k0.6 | -1.69 | 7.37 | -1.53 | -2.52 | -1.68 | -2.58 |
+
+### What each form leaves
+
+The replica form fails: its stress set reads 1.724 V at ss_cold (start), over the 1.60 V that keeps the margin. A high rest would take the start's excess off the gate, but the pulse gates of the LO path rest low, and the pulse logic is chosen again after this step.
+
+The falling form fails: its stress set reads 1.665 V at ss_cold (start), over the 1.60 V that keeps the margin, and its VB falls to 0.664 V at ff_hot, under VCM + 0.1 V. A weaker drop keeps VB above VCM + 0.1 V at ff_hot but gives the stress set back at ss_cold, because the subthreshold diode's VB falls by about 0.8 mV/K.
+
+The threshold form fails: its stress set reads 1.770 V at ss_cold (start), over the 1.60 V that keeps the margin. Its VB rises with the supply, and a drop on the same diode is the threshold falling form.
+
+The threshold_falling form holds the stress set, the off margin and the start bounds. Gain and IIP3 through the LO path are limited by the pulses of the LO path at 1.08 V, which this step leaves as they are; the pulse logic and the first stage are chosen again after it.
+
+The threshold_steep form fails: its VB falls to 0.695 V at ff_cold, under VCM + 0.1 V. A longer drop or a shorter diode lowers VB further at ff_cold, 1.32 V, where it already lies under VCM + 0.1 V.
+
+### Chosen form
+
+Of the forms run through the LO path whose start holds its bounds, the one chosen has the greatest least margin over gain and IIP3 through the LO path, the stress set and the off margin, each in units of the margin it must keep, and on a tie the smaller feed current.
+
+| Form | Gain (dB) | IIP3 (dBm) | Stress set (V) | Off margin (V) | Least margin | Feed current at ff_cold, 1.32 V (uA) |
+|---|---|---|---|---|---|---|
+| replica | -1.31 | 0.91 | 1.724 | 0.441 | -1.47 (vgs_max_v) | 8.2 |
+| threshold_falling | -1.27 | 1.22 | 1.588 | 0.496 | -0.59 (iip3_dbm) | 29.3 |
+
+The threshold_falling form is chosen, with its least margin on iip3_dbm (-0.59 of the margin it must keep). The sizes carry it at w10u_k0.7 with the network step's decoupling, and the switch point and LO path stay as the LO path step chose them.
+
 ## Chosen point and LO path
 
 The chosen combination is the screened one whose least margin is greatest, each margin counted in units of the margin it must keep. On a tie the smaller supply current wins.
@@ -481,5 +768,5 @@ The pulse gates of the LO path rest low. At ff_cold the chosen point reads 1.477
 | I/Q phase error over the mismatch samples at tt, magnitude of the mean plus 3 sigma | 2.239 deg | at most 2 deg | -0.239 deg | 0.5 deg |
 | supply current of the LO path, largest over the corners | 2.816 mA | at most 3 mA | 0.184 mA | 0.5 mA |
 
-The sizes carry a DC-block cap of 1.5 pF and the VB network mos s2 0.25p: a feed of 100 um, a diode of 200 um in 40 fingers and Cvb of 0.25 pF. The two DC-block caps take about 4000 um2 at twice their plate area at 1.5 fF/um2, and the VB network about 1569 um2 on the bases of the VB section. The block's estimate is in docs/area.md.
+The sizes carry a DC-block cap of 1.5 pF and the threshold_falling form of the section on VB forms (feed 12.5 um, diode 1/1 um in 1, drop 60 um, mirror 1.7/1 um in 1) with the decoupling of mos s2 0.25p and Cvb of 0.25 pF. The two DC-block caps take about 4000 um2 at twice their plate area at 1.5 fF/um2, and the VB network of mos s2 0.25p about 1569 um2 on the bases of the VB section, before the threshold_falling form replaced its feed and diode. The block's estimate is in docs/area.md.
 
