@@ -559,7 +559,7 @@ The stress set is the largest gate-to-channel voltage of the gate-stress bench w
 | threshold_steep | ff_cold | 0.695 | 0.800 | 28.8 | 29.87 |
 | threshold_steep | ff_hot | 0.723 | 0.829 | 31.3 | 28.66 |
 
-By hand, the replica form's steady figure at ss_cold is VB (1.048 V) plus 0.75 k VDD with k = 0.735 of the larger MIM, a gate peak of 1.776 V, less the channel's lowest level. The channel swings by the tone's share that reaches half the mixer's differential input impedance (1009.7 ohm at -46.7 degrees, the DC-block section at 1.5 pF and tt) behind 50 ohm and the DC block, 0.539 V, less a cubic compression by the run's own IIP3 at that corner (10.32 dBm), which leaves 0.446 V (sizing/vb_hand.tcl, stress_hand). The hand figure is 1.622 V against 1.601 V simulated, +20.7 mV, within the 50 mV of the cross-check. Without the compression the hand figure reads about 0.1 V high, because the tone compresses the channel's swing.
+By hand, the replica form's steady figure at ss_cold is VB (1.048 V) plus 0.75 k VDD with k = 0.735 of the larger MIM, a gate peak of 1.776 V, less the channel's lowest level. The channel swings by the tone's share that reaches half the mixer's differential input impedance (1009.7 ohm at -46.7 degrees, the DC-block section at 1.5 pF and tt) behind 50 ohm and the DC block, 0.539 V, less a cubic compression by the run's own IIP3 at that corner (10.32 dBm), which leaves 0.446 V (sizing/vb_hand.tcl, stress_hand). The hand figure is 1.622 V against 1.601 V simulated, +20.7 mV, within the 50 mV of the cross-check. Without the compression the hand figure would read 1.714 V, +113.5 mV from the run, because the tone compresses the channel's swing.
 
 With ideal 25% pulses at w10u_k0.7, gain and IIP3 read as follows, IIP3 also with the MIM caps at 0.90 times nominal (cap_bcs) at ss_cold and ss_hot.
 
