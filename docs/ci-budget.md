@@ -4,7 +4,7 @@ CI must end within 50 minutes on a 2-core machine (15 minutes on 8), and the sig
 
 ## Runs
 
-The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the eighteen cells: four switch quads, six rppd arrays, four cap_cmim arrays, three inverter chains and the pulse gate. The sixth rppd array, the VB drop of the threshold falling form, was added after the check times of the table below were taken.
+The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the eighteen cells: four switch quads, six rppd arrays, four cap_cmim arrays, three inverter chains and the pulse gate. The sixth rppd array, the VB drop of the threshold falling form, was added after the check times of the table below were taken, and with it the checks took 14.0, 8.7 and 10.3 s in the run of cc9c868 below.
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
@@ -70,12 +70,16 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | whole, with the packed cap arrays, the inverter chains and the pulse gate (1070 cases) | `.ci/run` on a fresh clone with an empty HOME | 271.3 | 412.5 |
 | whole, c70bafd again, beside the next row (1072 cases) | `.ci/run` on a fresh clone with an empty HOME | 648.9 | 922.1 |
 | whole, with the study repairs and the run pool bound (1104 cases) | `.ci/run` on a fresh clone with an empty HOME | 621.5 | 931.0 |
+| whole, caf7d10 again, beside the next row (1108 cases) | `.ci/run` on a fresh clone with an empty HOME | 351.4 | 489.0 |
+| whole, with the VB form step and the VB drop array (1197 cases) | `.ci/run` on a fresh clone with an empty HOME | 363.4 | 511.4 |
 
 The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the row with the DC-block, VB start and area tests that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the run of 60862a2 signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run then used about 9% of the 50-minute budget.
 
 The last two rows were run later, side by side on this machine, c70bafd pinned to cores 2 and 3 and 1553af8 to cores 4 and 5, each from a fresh clone with an empty HOME. The machine ran about 2.4 times slower than on the day of b7a3ba0 (the unchanged drc check took 34 s in both reports, against 13.3 s), so the two rows are priced against each other and not against the rows above. The study repairs add 32 cases and about 9 s of CPU time. Two other whole runs of 1553af8 on cores 0 and 1 took 673 and 693 s. The whole run now uses about 21% of the 50-minute budget on this machine. The commit after 1553af8 moves the once-only setup of the test files into tests/run.tcl and adds tests/once.test, four cases without simulation.
 
 The VB form step is not part of CI. `tclsh sizing/size_iq_mixer.tcl --forms` on the committed record (21 operating points of the five VB forms, 20 hand-figure runs, 104 gate-stress runs, 104 ideal-pulse bench runs, 15 LO starts, 126 LO path runs and 24 bench runs through the LO path) took 54 min on 8 cores shared with other jobs.
+
+The last two rows were run side by side from fresh clones with an empty HOME, caf7d10 pinned to cores 2 and 3 and cc9c868 to cores 0 and 1. The machine ran about as fast as on the day of b7a3ba0 (drc 13.9 and 14.0 s). The VB form step adds 89 cases, 12 s of wall time and 22 s of CPU time, most of it the kit runs of tests/vb_hand.test, and the drop array adds about 2 s to signoff. The whole run uses about 12% of the 50-minute budget.
 
 `make characterise-lo` is not part of CI either. Its 16 ngspice runs of the LO chain and the pulse gate, on their schematics and extractions at three corners, took 68 s on 4 cores.
 
