@@ -27,6 +27,9 @@ build/gds/%.gds: $(GENERATORS)
 	    | $(MAGIC) > build/log/$*.log 2>&1 || { tail -5 build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "build $*: magic wrote no GDS"; exit 1; }
 
+# the quad's ring reads the quad's drawn outline
+build/gds/guard_ring_quad.gds: build/gds/switch_quad_w20.gds
+
 # the RC netlist that benches characterise, as signoff extracts it
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/shelf.toml
 	signoff extract signoff/shelf.toml $* > build/log/$*.extract.log 2>&1 || { tail -5 build/log/$*.extract.log; exit 1; }

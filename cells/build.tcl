@@ -4,6 +4,8 @@ source [file join $here switch_quad.tcl]
 source [file join $here rppd_array.tcl]
 source [file join $here cmim_array.tcl]
 source [file join $here inverter_chain.tcl]
+source [file join $here guard_ring.tcl]
+source [file join $here lo_shield.tcl]
 source [file join [file dirname $here] mixer pulse_gate.tcl]
 source [file join $here library.tcl]
 

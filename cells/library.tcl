@@ -27,4 +27,10 @@ set shelf::library {
     inverter_chain     {inverter_chain name inverter_chain}
     inverter_chain_lo  {inverter_chain name inverter_chain_lo stages 2 first 1.5 taper 2.99 ratio 2 finger 1.0}
     inverter_chain_min {inverter_chain name inverter_chain_min stages 1 first 0.15 ratio 1 finger 0.15}
+    guard_ring      {guard_ring name guard_ring}
+    guard_ring_quad {guard_ring name guard_ring_quad around switch_quad_w20 space 1 ring 0.5}
+    guard_ring_min  {guard_ring name guard_ring_min w 0.56 h 0.56 ring 0.3 pitch 0.34}
+    lo_shield       {lo_shield name lo_shield}
+    lo_shield_bend  {lo_shield name lo_shield_bend points {0 0 20 0 20 15 40 15} layer Metal3}
+    lo_shield_min   {lo_shield name lo_shield_min points {0 0 10 0} width 0.2 spacing 0.21 side 0.2 pitch 0.82}
 }

@@ -47,6 +47,12 @@ Each cell is drawn by a call in `cells/library.tcl` and builds to `build/mag/CEL
 | cmim_array_dc | `unit 15.76 units 4 groups 2 rows 2 track 2` | two RF DC-block caps of 1.5 pF |
 | rppd_array_min | `count 1 w 0.5 l 0.5 dummies 1` | the smallest bar |
 | cmim_array_min | `unit 2` | the default array with the smallest unit |
+| guard_ring | `shelf::guard_ring` with its defaults | a closed p+ substrate tap ring, 10 by 10 um inside and 0.8 um wide, contacted and strapped on Metal1 all round |
+| guard_ring_quad | `around switch_quad_w20 space 1 ring 0.5` | a 0.5 um ring 1 um round the drawn outline of the sized switch quad |
+| guard_ring_min | `w 0.56 h 0.56 ring 0.3 pitch 0.34` | the smallest ring the generator draws |
+| lo_shield | `shelf::lo_shield` with its defaults | a 50 um straight LO route, 0.5 um on Metal2, over a Metal1 plane, with 0.5 um side wires at 0.5 um spacing, tied at most every 5 um |
+| lo_shield_bend | `points {0 0 20 0 20 15 40 15} layer Metal3` | a route with two bends on Metal3, side wires on Metal2 and Metal3 and stacked via1 and via2 ties |
+| lo_shield_min | `points {0 0 10 0} width 0.2 spacing 0.21 side 0.2 pitch 0.82` | the smallest legal width, spacing, side wire and tie pitch |
 | inverter_chain | `shelf::inverter_chain` with its defaults | three stages from a 0.5 um nmos, taper 3 |
 | inverter_chain_lo | `stages 2 first 1.5 taper 2.99 ratio 2 finger 1.0` | one chain of the LO path, nmos of 1.5 and 4.5 um in 2 and 5 fingers |
 | inverter_chain_min | `stages 1 first 0.15 ratio 1 finger 0.15` | one stage of 0.15 um devices, the smallest |

@@ -27,7 +27,7 @@ Each finding of the design review of the plan, and each case of the later review
 | F2 | opened LO gate via cannot fail the conversion-gain row | the gain bench's I/Q gain match and the project's row iq_gain_match (at most 0.2 dB at every corner), which fault lo_via_open_gain targets; a high shunt on every node (`.option rshunt`) in the benches that may meet an open plate; LVS for lo_via_open_lvs | 7 | open; the gain bench prints no I/Q match yet, and the two faults stand in signoff/pending as release:fault rows |
 | B2 | core rows beside the block's rows break the run budget | the whole block's signoff run projected in docs/ci-budget.md before the core's rows land, and the core's rows giving way to the block's rows with the same limits | 7, 9 | open, no extracted core yet |
 | P1 | LO drive issue held several issues, and its record rule contradicted itself | the LO drive split into three issues taken in order (these repairs and tests, then the VB network on the stress set of G1 with the ideal-pulse sweep run again through the committed step commands, then the first stage, the pulse logic and the choice), each record made by its committed step commands | 4 | in force in the order of the issues; the repairs land first, and the VB network and the LO path choice are open |
-| K1 | which LO segments are shielded was not decided, and a shielded gate net costs IIP3 | each lo_p route from its pulse gate to its coupling cap drawn over a grounded shield for its whole length, each coupling cap placed by its quad inside the quad's guard-ring region so that its gate net is a short stub, the LO drive study loading lo_p with the shield's measured capacitance per um over the planned route and g_p with the stub's estimate, and the shield part of rules/rf_layout.py | 6, 7, 8 | open; the LO path study loads lo_p with 15 fF of route and g_p with nothing, and no shield generator is written |
+| K1 | which LO segments are shielded was not decided, and a shielded gate net costs IIP3 | each lo_p route from its pulse gate to its coupling cap drawn over a grounded shield for its whole length, each coupling cap placed by its quad inside the quad's guard-ring region so that its gate net is a short stub, the LO drive study loading lo_p with the shield's measured capacitance per um over the planned route and g_p with the stub's estimate, and the shield part of rules/rf_layout.py | 6, 7, 8 | open; the shield generator is drawn (lo_shield, docs/lo-shield.md: 0.245 fF/um to VSS for a 0.5 um Metal2 route over Metal1 with side wires at 0.5 um, from `tclsh benches/layout/shield.tcl`), but the LO path study still loads lo_p with 15 fF of route and g_p with nothing |
 | L2 | through the LO path, IIP3 at ss_hot falls under the row | the VB network's tracking over temperature and supply, the pulse logic's edges at 1.08 V and the first stage, chosen together on IIP3 through the LO path at ss_cold and ss_hot, with each switch gate's high and low level at each corner and supply in docs/sizing.md (VB forms, gate levels through the LO path) | 4 | open; the VB forms are measured apart from the pulse logic through nand_medium on the sized core: the chosen threshold_falling form reads +1.34 dBm at ss_hot (+1.22 dBm with the smaller MIM) and a gate high of 1.337 V, against +1.21 dBm (+0.91) and 1.322 V for the replica, so VB alone does not reach the row; the pulse logic and the first stage remain (release:miss:lo_path_iip3) |
 | M2 | the 10 fF input bound holds the phase spread over the row | the charge that the four 50% sources deliver into the first stages counted in the LO current at each corner, in place of the 10 fF bound on the first stage's input | 4 | open; the LO path step still holds each first stage at the 10 fF bound, and the chosen combination reads 2.239 degrees at 3 sigma against 2 (release:miss:lo_phase_mismatch) |
 | T2 | five own checks pass a mutation of what they check | tests sizing-limits-exact and sizing-lo-limits-exact (every figure exactly at its kept margin scores 1 and holds), start-bounds-lowest_exact and start-bounds-recovery_exact (VB lowest at exactly VCM + 0.1 V and recovery at exactly 500 ns pass), coupling-limit-at (exactly 2.000 fF between two groups passes), start-figures-before-start (a deeper dip before the LO start leaves the lowest VB unchanged), start-within-above-* and start-within-below-* (the hand dip within 25% of the simulated dip on either side, at, inside and past it) and sizing-lo-peak-lowest (the pulse peak of a combination is the lowest of its four phases, from planted records) | 4 | in force; each test passes on the tree and fails on a copy with its mutation applied; four of the cases first failed on floating point at the exact bound (a gate voltage of 1.60 V, a recovery of 500 periods of 1 ns, 2 fF summed from five capacitors, a hand dip 25% under), and the score, the VB bounds, the coupling check and the hand-dip check now compare at a stated resolution |
