@@ -4,7 +4,7 @@ CI must end within 50 minutes on a 2-core machine (15 minutes on 8), and the sig
 
 ## Runs
 
-The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the eighteen cells: four switch quads, six rppd arrays, four cap_cmim arrays, three inverter chains and the pulse gate. The sixth rppd array, the VB drop of the threshold falling form, was added after the check times of the table below were taken, and with it the checks took 14.0, 8.7 and 10.3 s in the run of cc9c868 below.
+The signoff run holds no bench yet. Its checks are the kit's KLayout DRC deck, Magic extraction with Netgen LVS, and Magic RC extraction of the twenty-four cells: four switch quads, six rppd arrays, four cap_cmim arrays, three inverter chains, the pulse gate, three guard rings and three LO shields. The sixth rppd array, the VB drop of the threshold falling form, was added after the check times of the table below were taken, and with it the checks took 14.0, 8.7 and 10.3 s in the run of cc9c868 below. The guard rings and shields came after that.
 
 | Check | Cells | Corners | At-points | Samples | Faults | Seconds in report.json |
 |---|---|---|---|---|---|---|
@@ -44,6 +44,8 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | run pool bound | tests/pool.test, two planted decks (an RC low pass run seven times and a ring whose step collapses, stopped at its bound of 10040 points) | none | none | 1.4 (wall, whole file, 2 cores) |
 | unreadable sizing record | tests/record.test, sizing, lo, lo_spread, sizing_forms and scratch tests run in a copy with a planted record that does not read, so that no LO run starts | none | none | 1.0 (wall, whole file, 2 cores) |
 | VB form step | tests/sizing_forms.test, planted logs and records and the committed record, no simulation | none | none | 0.2 (wall, whole file, 2 cores) |
+| guard ring read-back | tests/ring_readback.test, the three ring cells and three damaged copies read with KLayout, the generator's refusals in one Magic run, and the planted logs of the ring's resistance reader | none | none | 4.0 (wall, whole file, 2 cores) |
+| LO shield read-back | tests/shield_readback.test, the three shield cells and 14 damaged copies read with KLayout, 26 refusals, and the two victim layouts drawn and extracted with Magic | none | none | 5.2 (wall, whole file, 2 cores) |
 | VB and gate stress by hand | tests/vb_hand.test, planted logs, the kit's I-V and rppd runs of two forms at ss_cold and ss_hot, eight VB operating points and one gate-stress run at ss_cold and 1.32 V | study_core | ss_cold, ss_hot | 12.9 (wall, whole file, 2 cores) |
 
 The generator tests (tests/generator.test, 233 cases of five generators in one Magic run) take 4.0 s. The read-backs take 6.9 s for the rppd and cap_cmim arrays with their 34 damaged copies (tests/passive_readback.test), 2.7 s for the inverter chains with 11 (tests/chain_readback.test), 2.2 s for the pulse gate with 8 and one drawn with its stack swapped (tests/pulse_gate.test) and 1.8 s for the switch quads with 9 (tests/readback.test), each whole file on two cores.
@@ -72,6 +74,7 @@ That is 218 core-seconds of simulation in the mixer bench runs, and about 14 mor
 | whole, with the study repairs and the run pool bound (1104 cases) | `.ci/run` on a fresh clone with an empty HOME | 621.5 | 931.0 |
 | whole, caf7d10 again, beside the next row (1108 cases) | `.ci/run` on a fresh clone with an empty HOME | 351.4 | 489.0 |
 | whole, with the VB form step and the VB drop array (1197 cases) | `.ci/run` on a fresh clone with an empty HOME | 363.4 | 511.4 |
+| whole, with the guard ring and LO shield cells (1316 cases) | `.ci/run` on a fresh clone with an empty HOME | 471.5 | 654.6 |
 
 The first whole run is that of commit 78f2d41 on this machine, pinned to two cores with `taskset -c 0,1`. The step times come from the same clone, cleaned and run again step by step on the same two cores, and the check times from the report.json of that signoff step. The row with the LO path tests is the whole run of commit ec6174a, and the row with the DC-block, VB start and area tests that of commit 60862a2, each pinned the same way, the first with the machine's other six cores busy and the second with them idle; their steps were not timed apart. In the run of 60862a2 signoff's report.json gives 14.5 s for drc, 8.3 s for lvs and 9.1 s for pex. The own-test step took longer alone than inside the whole run, so the wall time still varies by about a quarter from run to run here. The last row is the whole run of commit b7a3ba0 pinned the same way with the other six cores idle, and its report.json gives the drc, lvs and pex times of the table above. It took less wall time than the run before it although it holds more cases; its steps were not timed apart, so the difference is not traced to one of them. The whole run then used about 9% of the 50-minute budget.
 
@@ -80,6 +83,8 @@ The last two rows were run later, side by side on this machine, c70bafd pinned t
 The VB form step is not part of CI. `tclsh sizing/size_iq_mixer.tcl --forms` on the committed record (21 operating points of the five VB forms, 20 hand-figure runs, 104 gate-stress runs, 104 ideal-pulse bench runs, 15 LO starts, 126 LO path runs and 24 bench runs through the LO path) took 54 min on 8 cores shared with other jobs.
 
 The last two rows were run side by side from fresh clones with an empty HOME, caf7d10 pinned to cores 2 and 3 and cc9c868 to cores 0 and 1. The machine ran about as fast as on the day of b7a3ba0 (drc 13.9 and 14.0 s). The VB form step adds 89 cases, 12 s of wall time and 22 s of CPU time, most of it the kit runs of tests/vb_hand.test, and the drop array adds about 2 s to signoff. The whole run uses about 12% of the 50-minute budget.
+
+The row with the guard ring and LO shield cells is the whole run of 28547a7 alone on cores 0 and 1, with drc, lvs and pex at 17, 14 and 14 s. A run of 318c72d on the same cores earlier the same evening took 376.3 s with drc at 18 s, so the six cells and their 119 cases add about 95 s of wall time, most of it in building, extracting and judging the six cells and in the own tests' Magic and KLayout runs. The whole run uses about 16% of the 50-minute budget.
 
 `make characterise-lo` is not part of CI either. Its 16 ngspice runs of the LO chain and the pulse gate, on their schematics and extractions at three corners, took 68 s on 4 cores.
 
