@@ -1,6 +1,6 @@
 # SHELF
 
-SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. The switch quad, inverter chain, rppd array and cap_cmim array generators are written, and the others stand in signoff/pending until they are. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
+SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front ends on IHP SG13G2. It is meant to draw the structures that such front ends repeat: switch quads, tapered inverter chains, matched rppd arrays, cap_cmim arrays, p+ guard rings and grounded LO shields. Every generator is written. Each generator has a hand-written SPICE subcircuit beside it, and each cell is run through DRC, LVS and RC extraction as its own cell. The reference block that is to prove the library is the double-balanced passive I/Q down-conversion mixer of the reference BLE thesis, ported to sg13_lv_nmos at 1.2 V with an on-chip 25% LO. It is not assembled yet.
 
 ## Tools
 

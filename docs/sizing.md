@@ -279,7 +279,7 @@ The duty moves with the balance of the pulse's leading and trailing edges, and t
 
 The LO path's own switched charge is about three times that of the coupled gates (the part table below), so the current is set by the chains, pulse gates and inverters, and the next lever is their charge at equal edge rate.
 
-The phase spread under mismatch comes mostly from the chains' first stage (the spread table below), which is held at the 10 fF input bound, and with the gates resting low the chains already have the fewest stages that give the pulse gates their inputs. The next lever is a larger first stage, with a larger input capacitance than the 10 fF bound allows for the LO inputs.
+The phase spread under mismatch comes mostly from the chains' first stage (the spread table below), which is held at the 10 fF input bound, and with the gates resting low the chains already have the fewest stages that give the pulse gates their inputs. The samples ran at tt only. The row also fails at ss_cold and ss_hot, where the slower edges widen the spread. The next lever is a larger first stage, with a larger input capacitance than the 10 fF bound allows for the LO inputs.
 
 ### Cross-checks of the LO path
 
