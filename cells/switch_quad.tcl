@@ -43,15 +43,27 @@ proc shelf::switch_quad {args} {
     set shield 0.40
     set units [list [list dummy $dummies 0] [list a $nf 0] [list b $nf 0] \
                     [list b $nf 1] [list a $nf 1] [list dummy $dummies 1]]
+
+    # a dummy's tie-down metal is wider than 0.3 um, so the gap beside it
+    # grows until its fence is 0.22 um from the dummy (M1.e) and as far from
+    # the unit as the fences between units are
+    set fence_space [expr {($gap - $fence) / 2.0 + $edge - $strip}]
+    set widen [expr {max(0.0, 0.22 - $fence_space)}]
     set x 0.0
     set rows {}
     foreach unit $units {
         lassign $unit role fingers mirrored
+        if {[llength $rows]} {
+            set x [expr {$x + $gap}]
+            if {$role eq "dummy" || [lindex $rows end 0] eq "dummy"} {
+                set x [expr {$x + $widen}]
+            }
+        }
         set width [expr {$fingers * $pitch + 2 * $edge}]
         lappend rows [list $role $fingers $mirrored $x [expr {$x + $width}]]
-        set x [expr {$x + $width + $gap}]
+        set x [expr {$x + $width}]
     }
-    set right [expr {$x - $gap}]
+    set right $x
 
     # devices from the kit generator, placed as instances and flattened
     set device [dict merge [sg13g2::sg13_lv_nmos_defaults] \
@@ -152,8 +164,13 @@ proc shelf::switch_quad {args} {
     # grounded metal1 fences between neighbouring units, so that every unit,
     # A or B, sees VSS on both sides and no strip of the other switch
     set fence_y2 [expr {$gate_y1 - 0.18}]
-    foreach row [lrange $rows 0 end-1] {
-        set xc [expr {[lindex $row 4] + $gap / 2.0}]
+    foreach row [lrange $rows 0 end-1] next [lrange $rows 1 end] {
+        set xc [expr {([lindex $row 4] + [lindex $next 3]) / 2.0}]
+        if {[lindex $row 0] eq "dummy"} {
+            set xc [expr {$xc + $widen / 2.0}]
+        } elseif {[lindex $next 0] eq "dummy"} {
+            set xc [expr {$xc - $widen / 2.0}]
+        }
         shelf::rect metal1 [expr {$xc - $fence / 2.0}] $tap_y1 [expr {$xc + $fence / 2.0}] $fence_y2
     }
 

@@ -25,13 +25,13 @@ namespace eval sizing {
     # area bases, lengths in um
     # rppd_array_vb: one 0.5 by 200 um bar between two dummies, bounding box 4.62 by 203.02 um
     variable vb_feed_cell {w 0.5 l 200 width 4.62 length 203.02}
-    # switch_quad_w20: four 10 um units, bounding box 23.16 by 7.69 um
-    variable vb_device_cell {gate_w 40 width 23.16 length 7.69}
+    # switch_quad_w20: four 10 um units, bounding box 23.2 by 7.69 um
+    variable vb_device_cell {gate_w 40 width 23.2 length 7.69}
     # contacted diffusion between gates (Cnt_a + 2 Cnt_f) and the gate end cap (Gat_c)
     variable vb_gate_space 0.38
     variable vb_end_cap 0.18
     # the mos cap's allowance is the drawn switch_quad_vb (four 1.26 um fingers
-    # 4 um long, one dummy finger at each end, tracks and tap: 203.3 um2) over
+    # 4 um long, one dummy finger at each end, tracks and tap: 203.6 um2) over
     # its gate-pitch area of 29.0 um2, and the mim array is held to twice its
     # plate area
     variable vb_mos_allowance 7.0
@@ -582,7 +582,7 @@ proc sizing::report_vb {derived} {
     lappend out "| feed | rppd bar width times its length plus two heads of [sizing::f %.2f $head] um, times [sizing::f %.2f [expr {$width * $length / ($w * $length)}]] for the dummy bars and spacing, both from rppd_array_vb as drawn at the earlier sizes ($width by $length um for a $w by $l um bar) |"
     lappend out "| diode | [sizing::f %.2f $per_um] um2 per um of gate width, from switch_quad_w20 ([dict get $vb_device_cell width] by [dict get $vb_device_cell length] um for [dict get $vb_device_cell gate_w] um of switch gate width) |"
     lappend out "| MIM Cvb | [sizing::f %.3g $vb_mim_allowance] times the plate area at [sizing::f %.3g $vb_mim_density] fF/um2 |"
-    lappend out "| MOS Cvb | fingers at a pitch of the gate length plus [sizing::f %.2f $vb_gate_space] um of contacted diffusion, each as wide as its gate plus two [sizing::f %.2f $vb_end_cap] um end caps, times [sizing::f %.3g $vb_mos_allowance] for the dummy fingers, Metal2 tracks and substrate tap of the switch quad that draws it (switch_quad_vb, 203.3 um2 for 29.0 um2 of gate pitch) |"
+    lappend out "| MOS Cvb | fingers at a pitch of the gate length plus [sizing::f %.2f $vb_gate_space] um of contacted diffusion, each as wide as its gate plus two [sizing::f %.2f $vb_end_cap] um end caps, times [sizing::f %.3g $vb_mos_allowance] for the dummy fingers, Metal2 tracks and substrate tap of the switch quad that draws it (switch_quad_vb, 203.6 um2 for 29.0 um2 of gate pitch) |"
     lappend out ""
 
     # choice

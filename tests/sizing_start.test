@@ -219,18 +219,18 @@ test start-core {s 4 quarters the feed and widens the diode four times, and the 
     lmap name {rl wd ngd cvbform cvbw cvbl cvbng} {dict get $core $name}
 } -result {50u 400u 80 1 20.00u 4u 4}
 
-test start-area {areas on paper: feed 9.24 x 0.5 x 203.02, diode 100 x 178.1 / 40, mim 2 x 1000 / 1.5, mos 7 x (4 x 4.38 + 0.38) x 5.36} -body {
+test start-area {areas on paper: feed 9.24 x 0.5 x 203.02, diode 100 x 178.4 / 40, mim 2 x 1000 / 1.5, mos 7 x (4 x 4.38 + 0.38) x 5.36} -body {
     set mos [sizing::vb_mos_records $start_mos]
     set mim [sizing::vb_area $start_point {mim s1 1p} $mos]
     set gate [sizing::vb_area $start_point {mos s2 1p} $mos]
     set errors {}
     foreach {name got expected} [list \
         feed [dict get $mim feed] [expr {4.62 / 0.5 * 0.5 * 203.02}] \
-        diode [dict get $mim diode] [expr {100 * 23.16 * 7.69 / 40}] \
+        diode [dict get $mim diode] [expr {100 * 23.2 * 7.69 / 40}] \
         mim [dict get $mim cap] [expr {2 * 1000 / 1.5}] \
         mos [dict get $gate cap] [expr {7 * (4 * 4.38 + 0.38) * 5.36}] \
         feed_s2 [dict get $gate feed] [expr {4.62 * (100 + 3.02)}] \
-        diode_s2 [dict get $gate diode] [expr {200 * 23.16 * 7.69 / 40}]] {
+        diode_s2 [dict get $gate diode] [expr {200 * 23.2 * 7.69 / 40}]] {
         set miss [start_near $got $expected 0.01]
         if {$miss ne ""} {lappend errors "$name $miss"}
     }

@@ -10,6 +10,7 @@ SHELF is a library of Magic Tcl layout generators for 2.4 GHz BLE receiver front
 | Netgen | LVS |
 | KLayout, with its Python module | the kit's DRC deck and the layout read-back tests |
 | ngspice | benches |
+| patch | applies the planted test bugs to copies of the generators |
 | tclsh with tcllib | test runner and post-processing |
 | IHP SG13G2 kit under `$PDK_ROOT` | device generators, rule decks and models |
 | `signoff` | the sign-off command of the machine |
@@ -62,7 +63,7 @@ The block sizes come from mixer/sizes.tcl (docs/sizing.md). Bar lengths and unit
 
 ### switch_quad
 
-Two matched nmos switches A and B, each split into two units placed ABBA in one row with one shared gate, so that the centroids of A and B coincide. Dummy fingers at both ends have every terminal on VSS, and a p+ substrate tap runs along the bottom. Drains and sources run on Metal2 tracks under the row, stacked as VSS, DA, DB, VSS, SB, SA and the tap, so that every signal track has one signal neighbour and one grounded one. Every drain and source strip runs down across all the tracks, and a grounded Metal1 fence stands between neighbouring units. The mirrored units start on the other net, so each switch has as many drain strips as source strips. With these, A and B see the same wiring capacitance to within 1% in the extracted netlist (docs/quad-characterisation.md).
+Two matched nmos switches A and B, each split into two units placed ABBA in one row with one shared gate, so that the centroids of A and B coincide. Dummy fingers at both ends have every terminal on VSS, and a p+ substrate tap runs along the bottom. Drains and sources run on Metal2 tracks under the row, stacked as VSS, DA, DB, VSS, SB, SA and the tap, so that every signal track has one signal neighbour and one grounded one. Every drain and source strip runs down across all the tracks, and a grounded Metal1 fence stands between neighbouring units. Each fence stands 0.20 um from the strips of a unit. Beside a dummy it stands 0.22 um from the dummy's tie-down metal, which is wider than 0.3 um and so needs the wide-line space of M1.e, and the gap between a dummy and its unit is 0.62 um against 0.60 um between units. The mirrored units start on the other net, so each switch has as many drain strips as source strips. With these, A and B see the same wiring capacitance to within 1% in the extracted netlist (docs/quad-characterisation.md).
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -79,6 +80,8 @@ Two matched nmos switches A and B, each split into two units placed ABBA in one 
 | DB, SB | Metal2 | drain and source of switch B |
 | G | Metal1 | shared gate |
 | VSS | Metal1 | substrate tap and dummies |
+
+The kit deck checks M1.e as a shielded separation of Metal1 from its own wide part. A fence and a dummy stand on the tap, which is 0.4 um wide, so the floor of the notch between them is a wide edge that shields its two sides from the deck's check. tests/wide_notch.py therefore reads the Metal1 of every built cell for notches under 0.22 um beside a part wider than 0.3 um over a run of more than 1.0 um, with the rule values taken from the kit. tests/wide_notch.test also reads drawn notches just past and at each of the three values, one on a wide floor, and a quad with its dummy fences centred in a 0.60 um gap (tests/cases/wide_notch/fence_centred.patch), which must fail at (1.4, -2.145) and (13.6, -2.145).
 
 The generator refuses a finger (w / nf) under 0.3 um or off the 10 nm grid, a length under 0.13 um or off the 10 nm grid, a finger count or dummy count that is not a whole number of at least one, a track under 0.3 um, and any missing or non-numeric value. The error names the parameter. The subcircuit in `cells/switch_quad.spice` takes the same parameters as defaults.
 

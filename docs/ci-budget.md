@@ -45,6 +45,7 @@ The own tests run the mixer benches on the schematic study cores (tests/mixer_be
 | unreadable sizing record | tests/record.test, sizing, lo, lo_spread, sizing_forms and scratch tests run in a copy with a planted record that does not read, so that no LO run starts | none | none | 1.0 (wall, whole file, 2 cores) |
 | VB form step | tests/sizing_forms.test, planted logs and records and the committed record, no simulation | none | none | 0.2 (wall, whole file, 2 cores) |
 | guard ring read-back | tests/ring_readback.test, the three ring cells and three damaged copies read with KLayout, the generator's refusals in one Magic run, and the planted logs of the ring's resistance reader | none | none | 4.0 (wall, whole file, 2 cores) |
+| Metal1 wide-line notches | tests/wide_notch.test, the 24 cells and eight drawn notches read with KLayout, and one switch_quad built in Magic with the planted fence patch | none | none | 9.7 (wall, whole file, 2 cores) |
 | LO shield read-back | tests/shield_readback.test, the three shield cells and 14 damaged copies read with KLayout, 26 refusals, and the two victim layouts drawn and extracted with Magic | none | none | 5.2 (wall, whole file, 2 cores) |
 | VB and gate stress by hand | tests/vb_hand.test, planted logs, the kit's I-V and rppd runs of two forms at ss_cold and ss_hot, eight VB operating points and one gate-stress run at ss_cold and 1.32 V | study_core | ss_cold, ss_hot | 12.9 (wall, whole file, 2 cores) |
 

@@ -25,7 +25,7 @@ The hand figure is the Metal1 sheet of 0.110 ohm per square times the centre lin
 | cell | inner (um) | ring (um) | hand (ohm) | extracted (ohm) | deviation |
 |---|---|---|---|---|---|
 | guard_ring | 10.00 x 10.00 | 0.800 | 5.803 | 5.569 | -4.0% |
-| guard_ring_quad | 25.22 x 9.72 | 0.500 | 15.594 | 15.352 | -1.6% |
+| guard_ring_quad | 25.26 x 9.72 | 0.500 | 15.611 | 15.369 | -1.6% |
 | guard_ring_min | 0.56 x 0.56 | 0.300 | 1.159 | 1.072 | -7.5% |
 
 The corners count a whole square each along the centre line, where current crowding makes a square corner nearer 0.56 square, so the hand figure reads slightly high.

@@ -38,7 +38,7 @@ The off capacitances come from an AC analysis at 2.4 GHz with the gate at 0 V an
 | ss_cold | 6.09 | 22.3 | 22.3 | 3.48e-06 | 7.59 | 7.61 |
 | ss_hot | 6.13 | 22.3 | 22.4 | 3.38e-06 | 7.59 | 7.61 |
 | ff_cold | 6 | 22 | 22.1 | 4.06e-06 | 7.59 | 7.61 |
-| ff_hot | 6.03 | 22.1 | 22.2 | 3.94e-06 | 7.59 | 7.61 |
+| ff_hot | 6.03 | 22.1 | 22.1 | 3.94e-06 | 7.59 | 7.61 |
 | sf | 6.07 | 22.2 | 22.3 | 3.57e-06 | 7.59 | 7.61 |
 | fs | 6.03 | 22.1 | 22.2 | 3.85e-06 | 7.59 | 7.61 |
 
@@ -110,4 +110,4 @@ This run failed the mismatch limit at 7 points, which stay open:
 
 The extracted netlist holds one set of wiring resistances and capacitances, which is used at every corner. The schematic has no wiring, so its Cds is only the small intrinsic term of the transistor model. The schematic devices use the kit's pre-layout estimates of overlap and fringe capacitance, and the extracted devices do not.
 
-The 42 ngspice runs ran one after another with one thread each and took 5 s.
+The 42 ngspice runs ran one after another with one thread each and took 9 s.

@@ -347,47 +347,47 @@ With a low rest the start pushes VB up, so the lowest VB is the rest VB less the
 | Rest | Cap | s | Cvb (pF) | Lowest VB, ss_cold, ff_cold, ff_hot (V) | Recovery, ss_cold, ff_cold, ff_hot (ns) | Area (um2) | Holds |
 |---|---|---|---|---|---|---|---|
 | high | MIM | 1 | 1 | 0.800 / 0.707 / 0.574 | 299 / 98 / 86 | 2717 | no |
-| high | MIM | 1 | 2 | 0.877 / 0.794 / 0.659 | 361 / 111 / 99 | 4050 | no |
+| high | MIM | 1 | 2 | 0.877 / 0.794 / 0.659 | 361 / 111 / 99 | 4051 | no |
 | high | MIM | 1 | 4 | 0.934 / 0.858 / 0.721 | 396 / 127 / 117 | 6717 | yes |
-| high | MIM | 1 | 6 | 0.957 / 0.884 / 0.746 | 380 / 137 / 130 | 9383 | yes |
-| high | MIM | 2 | 2 | 0.886 / 0.814 / 0.681 | 187 / 57 / 51 | 4033 | no |
-| high | MIM | 2 | 4 | 0.938 / 0.868 / 0.731 | 229 / 65 / 60 | 6700 | yes |
-| high | MIM | 2 | 6 | 0.959 / 0.890 / 0.752 | 250 / 70 / 67 | 9366 | yes |
-| high | MIM | 4 | 1 | 0.847 / 0.792 / 0.664 | 81 / 27 / 24 | 3359 | no |
-| high | MIM | 4 | 2 | 0.901 / 0.843 / 0.710 | 97 / 30 / 27 | 4693 | yes |
-| high | MIM | 4 | 4 | 0.944 / 0.882 / 0.745 | 117 / 34 / 32 | 7359 | yes |
-| high | MIM | 4 | 6 | 0.963 / 0.899 / 0.761 | 130 / 37 / 35 | 10026 | yes |
-| high | MOS | 1 | 2 | 0.874 / 0.799 / 0.658 | 360 / 112 / 99 | 2762 | no |
-| high | MOS | 1 | 4 | 0.932 / 0.861 / 0.720 | 397 / 129 / 118 | 4087 | yes |
-| high | MOS | 1 | 6 | 0.956 / 0.885 / 0.744 | 382 / 141 / 132 | 5413 | yes |
-| high | MOS | 2 | 2 | 0.884 / 0.818 / 0.680 | 186 / 57 / 51 | 2745 | no |
-| high | MOS | 2 | 4 | 0.936 / 0.870 / 0.731 | 228 / 65 / 60 | 4070 | yes |
-| high | MOS | 2 | 6 | 0.958 / 0.892 / 0.751 | 250 / 71 / 67 | 5397 | yes |
-| high | MOS | 4 | 2 | 0.899 / 0.846 / 0.710 | 97 / 30 / 27 | 3405 | yes |
-| high | MOS | 4 | 4 | 0.943 / 0.884 / 0.745 | 117 / 34 / 32 | 4730 | yes |
-| high | MOS | 4 | 6 | 0.962 / 0.900 / 0.761 | 129 / 37 / 35 | 6056 | yes |
+| high | MIM | 1 | 6 | 0.957 / 0.884 / 0.746 | 380 / 137 / 130 | 9384 | yes |
+| high | MIM | 2 | 2 | 0.886 / 0.814 / 0.681 | 187 / 57 / 51 | 4035 | no |
+| high | MIM | 2 | 4 | 0.938 / 0.868 / 0.731 | 229 / 65 / 60 | 6701 | yes |
+| high | MIM | 2 | 6 | 0.959 / 0.890 / 0.752 | 250 / 70 / 67 | 9368 | yes |
+| high | MIM | 4 | 1 | 0.847 / 0.792 / 0.664 | 81 / 27 / 24 | 3362 | no |
+| high | MIM | 4 | 2 | 0.901 / 0.843 / 0.710 | 97 / 30 / 27 | 4696 | yes |
+| high | MIM | 4 | 4 | 0.944 / 0.882 / 0.745 | 117 / 34 / 32 | 7362 | yes |
+| high | MIM | 4 | 6 | 0.963 / 0.899 / 0.761 | 130 / 37 / 35 | 10029 | yes |
+| high | MOS | 1 | 2 | 0.874 / 0.799 / 0.658 | 360 / 112 / 99 | 2763 | no |
+| high | MOS | 1 | 4 | 0.932 / 0.861 / 0.720 | 397 / 129 / 118 | 4088 | yes |
+| high | MOS | 1 | 6 | 0.956 / 0.885 / 0.744 | 382 / 141 / 132 | 5414 | yes |
+| high | MOS | 2 | 2 | 0.884 / 0.818 / 0.680 | 186 / 57 / 51 | 2747 | no |
+| high | MOS | 2 | 4 | 0.936 / 0.870 / 0.731 | 228 / 65 / 60 | 4072 | yes |
+| high | MOS | 2 | 6 | 0.958 / 0.892 / 0.751 | 250 / 71 / 67 | 5398 | yes |
+| high | MOS | 4 | 2 | 0.899 / 0.846 / 0.710 | 97 / 30 / 27 | 3408 | yes |
+| high | MOS | 4 | 4 | 0.943 / 0.884 / 0.745 | 117 / 34 / 32 | 4733 | yes |
+| high | MOS | 4 | 6 | 0.962 / 0.900 / 0.761 | 129 / 37 / 35 | 6059 | yes |
 | low | MIM | 1 | 0.25 | 1.014 / 0.947 / 0.808 | 46 / 17 / 19 | 1717 | yes |
-| low | MIM | 1 | 0.5 | 1.014 / 0.947 / 0.808 | 53 / 18 / 20 | 2050 | yes |
-| low | MIM | 1 | 6 | 1.014 / 0.947 / 0.808 | 88 / 30 / 35 | 9383 | yes |
-| low | MIM | 2 | 0.25 | 1.014 / 0.947 / 0.808 | 28 / 11 / 13 | 1700 | yes |
-| low | MIM | 2 | 0.5 | 1.014 / 0.947 / 0.808 | 31 / 12 / 13 | 2033 | yes |
-| low | MIM | 4 | 0.25 | 1.014 / 0.947 / 0.808 | 18 / 7 / 8 | 2359 | yes |
-| low | MIM | 4 | 0.5 | 1.014 / 0.947 / 0.808 | 20 / 8 / 8 | 2693 | yes |
-| low | MOS | 1 | 0.25 | 1.014 / 0.947 / 0.808 | 46 / 17 / 19 | 1586 | yes |
-| low | MOS | 1 | 0.5 | 1.014 / 0.947 / 0.808 | 53 / 18 / 20 | 1744 | yes |
-| low | MOS | 2 | 0.25 | 1.014 / 0.947 / 0.808 | 28 / 11 / 13 | 1569 | yes |
-| low | MOS | 2 | 0.5 | 1.014 / 0.947 / 0.808 | 31 / 12 / 13 | 1727 | yes |
-| low | MOS | 4 | 0.25 | 1.014 / 0.947 / 0.808 | 18 / 7 / 8 | 2229 | yes |
-| low | MOS | 4 | 0.5 | 1.014 / 0.947 / 0.808 | 20 / 8 / 8 | 2387 | yes |
+| low | MIM | 1 | 0.5 | 1.014 / 0.947 / 0.808 | 53 / 18 / 20 | 2051 | yes |
+| low | MIM | 1 | 6 | 1.014 / 0.947 / 0.808 | 88 / 30 / 35 | 9384 | yes |
+| low | MIM | 2 | 0.25 | 1.014 / 0.947 / 0.808 | 28 / 11 / 13 | 1701 | yes |
+| low | MIM | 2 | 0.5 | 1.014 / 0.947 / 0.808 | 31 / 12 / 13 | 2035 | yes |
+| low | MIM | 4 | 0.25 | 1.014 / 0.947 / 0.808 | 18 / 7 / 8 | 2362 | yes |
+| low | MIM | 4 | 0.5 | 1.014 / 0.947 / 0.808 | 20 / 8 / 8 | 2696 | yes |
+| low | MOS | 1 | 0.25 | 1.014 / 0.947 / 0.808 | 46 / 17 / 19 | 1587 | yes |
+| low | MOS | 1 | 0.5 | 1.014 / 0.947 / 0.808 | 53 / 18 / 20 | 1745 | yes |
+| low | MOS | 2 | 0.25 | 1.014 / 0.947 / 0.808 | 28 / 11 / 13 | 1571 | yes |
+| low | MOS | 2 | 0.5 | 1.014 / 0.947 / 0.808 | 31 / 12 / 13 | 1729 | yes |
+| low | MOS | 4 | 0.25 | 1.014 / 0.947 / 0.808 | 18 / 7 / 8 | 2232 | yes |
+| low | MOS | 4 | 0.5 | 1.014 / 0.947 / 0.808 | 20 / 8 / 8 | 2390 | yes |
 
 The area of each variant is an estimate for each part from cells drawn earlier, since the variants themselves are not drawn.
 
 | Part | Basis |
 |---|---|
 | feed | rppd bar width times its length plus two heads of 1.51 um, times 9.24 for the dummy bars and spacing, both from rppd_array_vb as drawn at the earlier sizes (4.62 by 203.02 um for a 0.5 by 200 um bar) |
-| diode | 4.45 um2 per um of gate width, from switch_quad_w20 (23.16 by 7.69 um for 40 um of switch gate width) |
+| diode | 4.46 um2 per um of gate width, from switch_quad_w20 (23.2 by 7.69 um for 40 um of switch gate width) |
 | MIM Cvb | 2 times the plate area at 1.5 fF/um2 |
-| MOS Cvb | fingers at a pitch of the gate length plus 0.38 um of contacted diffusion, each as wide as its gate plus two 0.18 um end caps, times 7 for the dummy fingers, Metal2 tracks and substrate tap of the switch quad that draws it (switch_quad_vb, 203.3 um2 for 29.0 um2 of gate pitch) |
+| MOS Cvb | fingers at a pitch of the gate length plus 0.38 um of contacted diffusion, each as wide as its gate plus two 0.18 um end caps, times 7 for the dummy fingers, Metal2 tracks and substrate tap of the switch quad that draws it (switch_quad_vb, 203.6 um2 for 29.0 um2 of gate pitch) |
 
 ### Chosen VB network of each rest state
 
@@ -395,8 +395,8 @@ The choice of each rest state is the variant of least area whose start holds bot
 
 | Rest | Variant | Feed (um2) | Diode (um2) | Cvb (um2) | Area (um2) |
 |---|---|---|---|---|---|
-| high | mos s4 2p | 245 | 1781 | 1379 | 3405 |
-| low | mos s2 0.25p | 476 | 891 | 203 | 1569 |
+| high | mos s4 2p | 245 | 1784 | 1379 | 3408 |
+| low | mos s2 0.25p | 476 | 892 | 203 | 1571 |
 
 | Rest | Corner | VB at rest (V) | Lowest VB (V) | Highest VB (V) | Settled VB (V) | Recovery (ns) | Recovery to rest VB (ns) | Feed current (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -407,9 +407,9 @@ The choice of each rest state is the variant of least area whose start holds bot
 | low | ff_cold | 0.947 | 0.947 | 0.984 | 0.947 | 11.3 | 11.3 | 8.21 |
 | low | ff_hot | 0.808 | 0.808 | 0.852 | 0.808 | 12.5 | 12.5 | 10.94 |
 
-With a high rest the next smallest network that holds is mos s2 4p at 4070 um2. The MOS cap of mos s4 2p is 40.32 um wide and draws at most 57.1 nA of gate current (ff_hot), 0.3% of the feed current there.
+With a high rest the next smallest network that holds is mos s2 4p at 4072 um2. The MOS cap of mos s4 2p is 40.32 um wide and draws at most 57.1 nA of gate current (ff_hot), 0.3% of the feed current there.
 
-With a low rest the next smallest network that holds is mos s1 0.25p at 1586 um2. The MOS cap of mos s2 0.25p is 5.04 um wide and draws at most 7.1 nA of gate current (ff_hot), 0.1% of the feed current there.
+With a low rest the next smallest network that holds is mos s1 0.25p at 1587 um2. The MOS cap of mos s2 0.25p is 5.04 um wide and draws at most 7.1 nA of gate current (ff_hot), 0.1% of the feed current there.
 
 With ideal pulses only the VB network draws from VDD, so the feed current is the mean VDD current over the last 48 periods. The recovery to the rest VB counts the periods whose mean lies more than 10 mV from the rest VB instead of the settled one, and it is the longer of the two where VB still creeps back at the end of the run.
 
@@ -459,10 +459,10 @@ Of the two rest states, the one chosen has a VB network that holds both bounds o
 
 | Rest | VB network | Area (um2) | Largest gate voltage, steady and from start (V) | Holds |
 |---|---|---|---|---|
-| high | mos s4 2p | 3405 | 1.477 | yes |
-| low | mos s2 0.25p | 1569 | 1.589 | yes |
+| high | mos s4 2p | 3408 | 1.477 | yes |
+| low | mos s2 0.25p | 1571 | 1.589 | yes |
 
-The pulse gates rest low, because its network takes 1569 um2 against 3405 um2 for a high rest. The core's sizes carry the low rest's network, mos s2 0.25p, and the DC-block cap of the DC-block section.
+The pulse gates rest low, because its network takes 1571 um2 against 3408 um2 for a high rest. The core's sizes carry the low rest's network, mos s2 0.25p, and the DC-block cap of the DC-block section.
 
 ## VB forms over the supply range
 
@@ -768,5 +768,5 @@ The pulse gates of the LO path rest low. At ff_cold the chosen point reads 1.477
 | I/Q phase error over the mismatch samples at tt, magnitude of the mean plus 3 sigma | 2.239 deg | at most 2 deg | -0.239 deg | 0.5 deg |
 | supply current of the LO path, largest over the corners | 2.816 mA | at most 3 mA | 0.184 mA | 0.5 mA |
 
-The sizes carry a DC-block cap of 1.5 pF and the threshold_falling form of the section on VB forms (feed 12.5 um, diode 1/1 um in 1, drop 60 um, mirror 1.7/1 um in 1) with the decoupling of mos s2 0.25p and Cvb of 0.25 pF. The two DC-block caps take about 4000 um2 at twice their plate area at 1.5 fF/um2, and the VB network of mos s2 0.25p about 1569 um2 on the bases of the VB section, before the threshold_falling form replaced its feed and diode. The block's estimate is in docs/area.md.
+The sizes carry a DC-block cap of 1.5 pF and the threshold_falling form of the section on VB forms (feed 12.5 um, diode 1/1 um in 1, drop 60 um, mirror 1.7/1 um in 1) with the decoupling of mos s2 0.25p and Cvb of 0.25 pF. The two DC-block caps take about 4000 um2 at twice their plate area at 1.5 fF/um2, and the VB network of mos s2 0.25p about 1571 um2 on the bases of the VB section, before the threshold_falling form replaced its feed and diode. The block's estimate is in docs/area.md.
 
