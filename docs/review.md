@@ -22,7 +22,7 @@ Each finding of the design review of the plan, and each case of the later review
 | L1 | switch size rests on a wrong LO-current factor | the LO path step of docs/sizing.md: five LO path candidates (NOR2, and NAND2 with an inverter at four sizes) on each of the seven switch points that keep their margins with ideal pulses, at every corner, with the simulated supply current in place of the 2.1 factor, and gain and IIP3 through the LO path for the four screened combinations | 4 | in force at schematic level; no combination keeps every margin, see below; release:miss rows in signoff/pending |
 | M1 | I/Q phase error under mismatch may bind before the LO current | 40 fixed-seed samples of mos_tt_mismatch for each screened combination in docs/sizing.md, with every LO path device one instance a finger, and the chain delay spread against the kit's threshold spread (sizing/lo_spread.tcl, tests/lo_spread.test) | 4 | in force at schematic level; the chosen combination reads a mean of -0.262 and a sigma of 0.659 degree, 2.239 degree at 3 sigma against 2; release:miss:lo_phase_mismatch |
 | A1 | DC-block cap never sized, and the block area does not hold | the DC-block step of docs/sizing.md (`tclsh sizing/size_iq_mixer.tcl --network`): Cdc of 0.5, 1, 1.5, 2, 3 and 5 pF at the chosen point with the 3.75 ohm of the DC-block array in the study core, gain and IIP3 at tt, ss_cold and ss_hot and the gate voltage with the +2.68 dBm tone at ff_cold and ff_hot, the smallest Cdc within 0.5 dB of 5 pF that keeps the margins, and the gain loss against the series divider of Cdc and the input impedance read at RF, within 0.3 dB (tests/sizing_dcblock.test); docs/area.md from signoff's cell areas against the project's 10000 um2 (`make area`, sizing/area.tcl, tests/area.test); the packed cap arrays' coupling between groups and their area against their MIM area in docs/passives.md (`make passives`, benches/passives/coupling.tcl, tests/coupling.test) | 4 | sized at schematic level: Cdc 1.5 pF, 0.36 dB under the 5 pF gain at worst, hand loss within 0.01 dB there; the cap arrays are packed without routing channels (issue 18): cmim_array_dc is 3483 um2, 1.75 times its MIM area, and reads 2.76 ohm, under the 3.75 ohm of the step, and cmim_array_cc is 2379 um2 with at most 1.56 fF between any two of its groups against the 2 fF bound (docs/passives.md, `make passives`); the block estimate is 12509.5 um2 against the 10000 um2 target (docs/area.md, `make area`, release:miss:block_area) |
-| V1 | VB collapses after an LO start | the VB step of docs/sizing.md: sizing/start.sp starts the study core from its operating point at rest with VB free, 33 variants of feed scale, Cvb (0.25 to 6 pF, MIM or MOS) and rest state at ss_cold, ff_cold and ff_hot, with the bounds VB at least VCM + 0.1 V and recovery within 10 mV in 500 ns (tests/sizing_start.test), the hand dip at ff_cold within 25%, and the gate voltage from start read again with each rest state's network | 4 | sized at schematic level: the pulse gates rest low (two-stage chains) with a feed of 100 um, a 200 um diode and a 0.25 pF MOS cap (switch_quad_vb); VB rises by at most 57 mV and is back within 10 mV of its rest value 28.3 ns after start (ss_cold), and the gate voltage from start is 1.589 V at ff_cold; a high rest needs 2 pF and a four-times feed (3405 um2 against 1569 um2); hand dip 0.283 V against 0.240 V simulated |
+| V1 | VB collapses after an LO start | the VB step of docs/sizing.md: sizing/start.sp starts the study core from its operating point at rest with VB free, 33 variants of feed scale, Cvb (0.25 to 6 pF, MIM or MOS) and rest state at ss_cold, ff_cold and ff_hot, with the bounds VB at least VCM + 0.1 V and recovery within 10 mV in 500 ns (tests/sizing_start.test), the hand dip at ff_cold within 25%, and the gate voltage from start read again with each rest state's network | 4 | sized at schematic level: the pulse gates rest low (two-stage chains) with a feed of 100 um, a 200 um diode and a 0.25 pF MOS cap (switch_quad_vb); VB rises by at most 57 mV and is back within 10 mV of its rest value 28.3 ns after start (ss_cold), and the gate voltage from start is 1.589 V at ff_cold; a high rest needs 2 pF and a four-times feed (3408 um2 against 1571 um2); hand dip 0.283 V against 0.240 V simulated |
 | G1 | gate stress binds at ss and 1.32 V, which no run looks at | the stress set of the VB form step (`tclsh sizing/size_iq_mixer.tcl --forms`, docs/sizing.md, VB forms over the supply range): the largest gate-to-channel voltage with the +2.68 dBm tone, steady and from LO start at the low rest, over a whole beat, at ff_cold, ff_hot, and ss_cold and ss_hot at 1.32 V, each with the MIM at 1.1 times nominal (cap_wcs), the off margin at ff_hot, and IIP3 at ss_cold and ss_hot at 1.08 V with the MIM at 0.9 times nominal (cap_bcs) as well; tests forms-record-chosen and forms-record-stress-hand; the lo bench's short form with LO start at the chosen rest | 4, 8 | in force at schematic level with ideal pulses: the replica as chosen before reads 1.724 V from LO start at ss_cold, 1.32 V, and the chosen threshold_falling form 1.588 V with an off margin of 0.496 V and its start bounds held; the lo bench on the block is open |
 | F2 | opened LO gate via cannot fail the conversion-gain row | the gain bench's I/Q gain match and the project's row iq_gain_match (at most 0.2 dB at every corner), which fault lo_via_open_gain targets; a high shunt on every node (`.option rshunt`) in the benches that may meet an open plate; LVS for lo_via_open_lvs | 7 | open; the gain bench prints no I/Q match yet, and the two faults stand in signoff/pending as release:fault rows |
 | B2 | core rows beside the block's rows break the run budget | the whole block's signoff run projected in docs/ci-budget.md before the core's rows land, and the core's rows giving way to the block's rows with the same limits | 7, 9 | open, no extracted core yet |
