@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from layout_read import METAL1
+from layout_read import METAL1, usage
 
 NARROW = 0.2
 ORIGIN = 1.0
@@ -31,8 +31,7 @@ def layout_of(wide, space, run, side, floor):
 
 def main(arguments):
     if len(arguments) != 2:
-        print(__doc__.strip().splitlines()[2])
-        return 2
+        return usage(__doc__)
     table, folder = arguments
     os.makedirs(folder, exist_ok=True)
     with open(table) as handle:
